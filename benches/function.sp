@@ -1,0 +1,44 @@
+MYSCAD function bench -- 16 codes after reset
+
+* ------------------------------------------------------------------------------
+* function.sp -- 16 codes at 20 MS/s against the end-point line
+* ------------------------------------------------------------------------------
+
+.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.param vdd=1.8 dvdd=1.8
+.include "../spice/frontend.spice"
+.include "../spice/side_string.spice"
+.include "../spice/tile.spice"
+.include "../spice/bias.spice"
+.include "../spice/array.spice"
+.include "../spice/dac.spice"
+
+.param reset_periods=2 data_high_ns=2 data_low_ns=2
+.options reltol=4e-4 klu
+
+VAVDD  avdd   0  {vdd}
+VDVDD  dvdd   0  {dvdd}
+
+.include "fixture.inc"
+.include "stimulus/function.inc"
+
+.save v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vsense)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 925n
+let clk = v(clk)
+let rst_n = v(rst_n)
+let d0 = v(d0)
+let d1 = v(d1)
+let d2 = v(d2)
+let d3 = v(d3)
+let d4 = v(d4)
+let d5 = v(d5)
+let d6 = v(d6)
+let d7 = v(d7)
+let iout = i(vsense)
+wrdata function.txt clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 iout
+.endc
+.end

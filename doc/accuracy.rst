@@ -1,0 +1,213 @@
+..
+   ----------------------------------------------------------------------------
+   accuracy.rst -- simulator tolerance and cost of the whole-DAC decks
+   ----------------------------------------------------------------------------
+
+MYSCAD simulation accuracy and cost
+===================================
+
+1. Set-up
+---------
+
+Every deck of a specification row simulates the whole DAC as transistors:
+about 4,100 kit devices (2,304 in the 256 unit cells, 512 row-string
+switches, 320 dummy sources, 532 in the frontend, 300 in the bias and 128 in
+the side strings). The sign-off runs each deck with the kit's ngspice start-up
+(``ngbehavior=hsa``, ``ng_nomodcheck``), one thread and the KLU solver. One
+run holds about 3.1 GB, so the sign-off is run with six jobs on the 8-core,
+23 GB machine.
+
+2. Tolerance
+------------
+
+Each deck's reltol was found at tt by halving it from 8e-4 until its figures
+moved by less than 0.05 LSB. The runs were made with ``tools/tolerance.tcl``
+(``make tolerance`` runs the same matrix), standalone from the kit's ``tt``
+library section; the 1e-4 column is the earlier sign-off run at reltol 1e-4
+named in section 4, which read the same decks through the sign-off's own model
+set-up. The table
+gives each figure at each tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figure
+     - reltol 8e-4
+     - reltol 4e-4
+     - reltol 1e-4
+   * - function
+     - error_lsb
+     - 0.01812
+     - 0.01813
+     - 0.01813
+   * - settle
+     - up_ns, down_ns
+     - 13.82, 6.02
+     - 13.88, 6.08
+     - 13.94, 6.18
+   * - glitch (skew_ns 5)
+     - band_127_128_lsb, band_63_64_lsb
+     - 0.0707, 0.0360
+     - 0.0717, 0.0364
+     - 0.0786, 0.0391
+   * - dsr
+     - ripple_lsb
+     - 0.02920
+     - 0.02922
+     - 0.02922
+   * - supply
+     - fullscale_shift_lsb
+     - 0.08457
+     - 0.08458
+     - 0.08458
+   * - feedthrough
+     - max_lsb
+     - 0.0753
+     - 0.0711
+     - not run
+   * - power
+     - total_mw
+     - 2.862
+     - 2.862
+     - 2.862
+   * - ramp (ramp_start 0)
+     - min_step_lsb
+     - 0.99997
+     - 0.99997
+     - 0.99997
+
+Every figure moved by less than 0.05 LSB from 8e-4 to 4e-4 (the settling
+times by less than 0.1 ns), so every deck runs at reltol 4e-4, one halving
+past the point where its figures stopped moving. From 4e-4 to 1e-4 the glitch
+figures moved by up to 0.007 LSB and the settling times by up to 0.1 ns. The
+CI run at 4e-4 through the sign-off's own set-up read the same settle and
+glitch figures at tt as the standalone runs at 4e-4.
+
+The dsr deck with its DVDD sine set to 0 V is kept as a test
+(``tests/dsr_quiet.tcl``) that must read 0.05 LSB or less at tt: it measures
+what the simulator alone adds to the ripple figure.
+
+3. Cost per cycle
+-----------------
+
+The cost of one 50 ns clock cycle of the whole DAC was read from ngspice's
+statistics (``rusage all``) of the runs above, with up to seven other runs
+sharing the machine. Set-up (netlist expansion and parsing) takes about 25 s
+and the operating point about 15 s per run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - reltol
+     - Time points per cycle
+     - Iterations per cycle
+     - Seconds per cycle
+   * - settle, tt
+     - 8e-4
+     - 115
+     - 477
+     - 17.0
+   * - settle, tt
+     - 4e-4
+     - 148
+     - 602
+     - 17.9
+   * - settle, slow
+     - 4e-4
+     - 140
+     - 575
+     - 17.1
+   * - function, tt
+     - 8e-4
+     - 133
+     - 589
+     - 19.8
+   * - function, tt
+     - 4e-4
+     - 177
+     - 765
+     - 26.3
+   * - glitch, tt
+     - 4e-4
+     - 169
+     - 710
+     - 21.3
+   * - dsr, tt
+     - 4e-4
+     - 152
+     - 625
+     - 19.6
+   * - supply, tt
+     - 4e-4
+     - 147
+     - 592
+     - 15.3
+   * - feedthrough, tt
+     - 4e-4
+     - 147
+     - 593
+     - 15.7
+
+4. Benches and CI time
+----------------------
+
+The benches were sized in clock cycles from the cost above; no bench was left
+out. The table gives the cycles of each run and how many runs the sign-off
+makes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Cycles a run
+     - Runs
+     - Notes
+   * - function
+     - 18.5
+     - 3
+     - 2 reset periods, 16 codes
+   * - settle
+     - 8.5
+     - 3
+     - reset, 255 three periods, 0 three periods
+   * - glitch
+     - 10.5
+     - 6
+     - 127, 128, 63 and 64 two periods each, at skew_ns -5 and 5
+   * - ramp
+     - 35.5
+     - 8
+     - 33 codes from each ramp_start, tt only
+   * - dsr
+     - 24.5
+     - 3
+     - 2 settling periods, 20 sampled periods over one sine period
+   * - supply
+     - 10.5
+     - 3
+     - code 255 at AVDD 1.62 V, then 1.98 V
+   * - power
+     - 24.5
+     - 1
+     - 22 random codes, tt only
+   * - feedthrough
+     - 8.5
+     - 3
+     - code 127 held
+   * - string
+     - 3.5
+     - 3
+     - code 0 to 255
+   * - frontend
+     - 259
+     - 3
+     - frontend alone, all 256 codes
+
+The CI run of 2026-12-24 (``.ci/run`` on a clean clone with an empty HOME,
+six sign-off jobs, no other load) took 46 minutes in all: about 10 minutes for
+the project's own tests (the block benches and the dsr deck with a 0 V sine,
+six runs side by side) and 37 minutes (2,231 s) for the sign-off's 27 runs.
+An earlier sign-off run at reltol 1e-4 with five jobs, sharing the machine
+with the tolerance study, took 75 minutes. CI prints its time at its end.
