@@ -5,6 +5,7 @@
 set tiles   4
 set side    4
 set output  [file join [file dirname [info script]] .. spice array.spice]
+source [file join [file dirname [info script]] netlist.tcl]
 
 # ------------------------------------------------------------------------------
 # Estimated wire loads, fF
@@ -21,20 +22,6 @@ proc ports {prefix} {
     set names {}
     for {set n 0} {$n < 16} {incr n} { lappend names $prefix$n }
     return $names
-}
-
-proc wrapped {words} {
-    set lines {}
-    set line "+"
-    foreach word $words {
-        if {[string length "$line $word"] > 78} {
-            lappend lines $line
-            set line "+"
-        }
-        append line " $word"
-    }
-    lappend lines $line
-    return [join $lines \n]
 }
 
 proc row_net {row column} {

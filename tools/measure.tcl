@@ -287,6 +287,21 @@ proc measure::transition {runs old new} {
     fail "no run of code $new directly follows a run of code $old"
 }
 
+# Output, clock periods, code runs and the LSB from codes 0 and 255
+proc measure::code_steps {path} {
+    variable common_columns
+
+    set wave    [load $path $common_columns]
+    set periods [periods $wave]
+    set runs    [runs $periods]
+    return [dict create \
+        times   [dict get $wave time] \
+        current [dict get $wave iout] \
+        periods $periods \
+        runs    $runs \
+        lsb     [extreme_lsb $periods $runs]]
+}
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -312,14 +327,8 @@ proc measure::function {path} {
 }
 
 proc measure::settle {path} {
-    variable common_columns
-
-    set wave    [load $path $common_columns]
-    set times   [dict get $wave time]
-    set current [dict get $wave iout]
-    set periods [periods $wave]
-    set runs    [runs $periods]
-    set lsb     [extreme_lsb $periods $runs]
+    set recorded [code_steps $path]
+    dict with recorded {}
 
     set results {}
     foreach {name old new} {up_ns 0 255 down_ns 255 0} {
@@ -352,14 +361,8 @@ proc measure::settle {path} {
 }
 
 proc measure::glitch {path} {
-    variable common_columns
-
-    set wave    [load $path $common_columns]
-    set times   [dict get $wave time]
-    set current [dict get $wave iout]
-    set periods [periods $wave]
-    set runs    [runs $periods]
-    set lsb     [extreme_lsb $periods $runs]
+    set recorded [code_steps $path]
+    dict with recorded {}
 
     set results {}
     foreach {name old new} {band_127_128_lsb 127 128 band_63_64_lsb 63 64} {
@@ -382,12 +385,8 @@ proc measure::glitch {path} {
 }
 
 proc measure::ramp {path} {
-    variable common_columns
-
-    set wave    [load $path $common_columns]
-    set periods [periods $wave]
-    set runs    [runs $periods]
-    set lsb     [extreme_lsb $periods $runs]
+    set recorded [code_steps $path]
+    dict with recorded {}
 
     set smallest Inf
     set steps 0

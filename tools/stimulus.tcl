@@ -6,6 +6,7 @@
 set period_ns   50
 set edge_ns     0.5
 set directory   [file join [file dirname [info script]] .. benches stimulus]
+source [file join [file dirname [info script]] netlist.tcl]
 
 # ------------------------------------------------------------------------------
 # Code lists, one entry a clock period after reset
@@ -60,20 +61,6 @@ proc pwl {list bit delay} {
         incr k
     }
     return $points
-}
-
-proc wrapped {words} {
-    set lines {}
-    set line "+"
-    foreach word $words {
-        if {[string length "$line $word"] > 78} {
-            lappend lines $line
-            set line "+"
-        }
-        append line " $word"
-    }
-    lappend lines $line
-    return [join $lines \n]
 }
 
 foreach name [lsort [array names codes]] {

@@ -85,8 +85,9 @@ make check
 
 `make check` rebuilds the typed netlists and checks them against the
 committed ones, runs the project's own tests (`tests/measure.test` for the
-measurement script, `tests/dsr_quiet.tcl` for the dsr deck with a 0 V sine)
-and then `signoff run` on every configuration in `signoff/`. `.ci/run` installs
+measurement script, `tests/dsr_quiet.tcl` for the dsr deck with a 0 V sine,
+`tests/blocks.tcl` for the block benches of the design review) and then
+`signoff run` on every configuration in `signoff/`. `.ci/run` installs
 what it uses and calls `make check`.
 
 ## 4. Required tools
@@ -105,7 +106,7 @@ The project needs, on the machine:
 |---|---|
 | `spice/` | the blocks |
 | `benches/` | ngspice decks, the fixture around the DAC and the typed data sources |
-| `tools/` | `measure.tcl` (figures from the decks' waveforms), the netlist typers |
-| `tests/` | tests of the measurement script and of the dsr deck; inputs in `tests/cases/` |
+| `tools/` | `measure.tcl` (figures from the decks' waveforms), the netlist typers, the standalone runner of the block benches and the tolerance study |
+| `tests/` | tests of the measurement script, the dsr deck and the block benches; inputs in `tests/cases/` |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `doc/` | design review, accuracy and cost, failure notes |
