@@ -206,8 +206,11 @@ makes.
      - frontend alone, all 256 codes
 
 The CI run of 2026-12-24 (``.ci/run`` on a clean clone with an empty HOME,
-six sign-off jobs, no other load) took 46 minutes in all: about 10 minutes for
-the project's own tests (the block benches and the dsr deck with a 0 V sine,
-six runs side by side) and 37 minutes (2,231 s) for the sign-off's 27 runs.
-An earlier sign-off run at reltol 1e-4 with five jobs, sharing the machine
-with the tolerance study, took 75 minutes. CI prints its time at its end.
+six sign-off jobs, no other load) took 26 minutes in all: about 3.5 minutes
+for the project's own tests (the block benches and the dsr deck with a 0 V
+sine, six runs side by side) and 23 minutes (1,357 s) for the sign-off's 27
+runs. An earlier CI run of the same decks on the same day took 46 minutes, of
+which 2,231 s in the sign-off; the cause of the difference was not looked
+into. An earlier sign-off run at reltol 1e-4 with five jobs, sharing the
+machine with the tolerance study, took 75 minutes. CI prints its time at its
+end.

@@ -51,7 +51,7 @@ every corner listed; the worst value is the one judged.
 The rows of the model (dnl, inl, model_agreement, sfdr_stretch), of the
 frontend logic and of its OpenROAD flow have no bench yet and stand in
 `signoff/pending`, as do the drawn tile and the planted faults. The whole CI
-run, tests and sign-off together, took 46 minutes on the 8-core machine.
+run, tests and sign-off together, took 26 minutes on the 8-core machine.
 
 The block benches of the design review are run standalone by
 `tests/blocks.tcl` in `make check`, against the bounds of the review, with the
