@@ -8,7 +8,8 @@ SIGNOFF  ?= signoff
 SIGNOFF_JOBS ?= 6
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-GENERATED := spice/array.spice $(wildcard benches/stimulus/*.inc)
+GENERATED := spice/array.spice spice/frontend.spice benches/units.sp \
+             $(wildcard benches/stimulus/*.inc)
 
 .PHONY: all build function check tests signoff tolerance cost clean
 
@@ -19,10 +20,36 @@ all: function
 # ------------------------------------------------------------------------------
 # The typed netlists are committed; rebuilding them must leave them unchanged.
 
-build:
+build: layout
 	$(TCLSH) tools/array.tcl
+	$(TCLSH) tools/frontend.tcl
 	$(TCLSH) tools/stimulus.tcl
+	$(TCLSH) tools/static_code.tcl
+	$(TCLSH) tools/units.tcl
 	git diff --exit-code -- $(GENERATED)
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# Magic draws the tile into build/layout (tile.mag, its subcells, tile.gds).
+# The script empties that folder first, so tile.gds exists only after a whole
+# run; Magic itself exits 0 on a script error. The plot is outside CI.
+
+MAGIC    ?= magic
+KLAYOUT  ?= klayout
+MAGICRC  := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout tile-plot
+
+layout:
+	@mkdir -p build
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl < /dev/null > build/layout.log 2>&1 \
+	    || { cat build/layout.log; exit 1; }
+	@test -f build/layout/tile.gds || { cat build/layout.log; echo "layout: tile.gds not written" >&2; exit 1; }
+	@grep '^tile:' build/layout.log
+
+tile-plot: layout
+	$(KLAYOUT) -zz -r layout/plot.py
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -37,13 +64,17 @@ function: build
 
 check: build tests signoff
 
-# The dsr deck and the block benches run side by side, six runs in all.
+# Every test runs, even after one fails. The block benches run BLOCK_JOBS
+# (default 2) at a time and the dsr deck after them.
 tests:
-	$(TCLSH) tests/measure.test
-	@$(TCLSH) tests/dsr_quiet.tcl & quiet=$$!; \
-	 BLOCK_JOBS=5 $(TCLSH) tests/blocks.tcl; blocks=$$?; \
-	 wait $$quiet; quiet_status=$$?; \
-	 test $$blocks -eq 0 && test $$quiet_status -eq 0
+	@status=0; \
+	$(TCLSH) tests/measure.test || status=1; \
+	$(TCLSH) tests/units.test || status=1; \
+	$(TCLSH) tests/tile_units.test || status=1; \
+	$(TCLSH) tests/cases/frontend_edges.tcl || status=1; \
+	$(TCLSH) tests/blocks.tcl || status=1; \
+	$(TCLSH) tests/dsr_quiet.tcl || status=1; \
+	exit $$status
 
 signoff:
 	@status=0; \
@@ -57,24 +88,25 @@ signoff:
 # Studies, outside CI
 # ------------------------------------------------------------------------------
 # Tolerance: every deck at tt at reltol 8e-4 and 4e-4. Cost: the settle deck
-# at tt and slow. Each run takes one core and about 3 GB.
+# at tt and slow. tools/tolerance.tcl runs each through signoff sim, on one
+# core and, for a whole-DAC deck, about 3 GB.
 
 STUDY     := build/study
 JOBS      ?= 6
-STUDIED   := function settle glitch ramp dsr supply power feedthrough
+STUDIED   := function settle glitch ramp dsr supply power feedthrough frontend
 STUDY_RUN := sh -c 'tclsh tools/tolerance.tcl $$0 $$1 $$2 \
              $(STUDY)/$$0_$$1_$$2 > $(STUDY)/$$0_$$1_$$2.out 2>&1'
 
 tolerance:
 	@mkdir -p $(STUDY)
 	@for bench in $(STUDIED); do for reltol in 8e-4 4e-4; do \
-	     echo $$bench tt $$reltol; done; done | xargs -P $(JOBS) -L 1 $(STUDY_RUN)
-	@cat $(STUDY)/*.out
+	     echo $$bench tt $$reltol; done; done | xargs -P $(JOBS) -L 1 $(STUDY_RUN); \
+	 status=$$?; cat $(STUDY)/*.out; exit $$status
 
 cost:
 	@mkdir -p $(STUDY)
-	@printf "settle tt 4e-4\nsettle slow 4e-4\n" | xargs -P 2 -L 1 $(STUDY_RUN)
-	@cat $(STUDY)/settle_*.out
+	@printf "settle tt 4e-4\nsettle slow 4e-4\n" | xargs -P 2 -L 1 $(STUDY_RUN); \
+	 status=$$?; cat $(STUDY)/settle_*.out; exit $$status
 
 clean:
 	rm -rf build

@@ -22,22 +22,20 @@ rreference iref   0      10meg
 xbias      iref   vbn    vbc    avdd   0      bias
 
 * gates of the other 254 sources and cascodes
-cvbn       vbn    0      4.3p
+cvbn       vbn    0      6.8p
 cvbc       vbc    0      1.1p
 
 * one unit stack, drain held by an ideal source so its current can be read
 vout       out    0      1.5
-xcascode   out    vbc    c      0      sky130_fd_pr__nfet_01v8 w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch    c      dvdd   s      0      sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsource    s      vbn    0      0      sky130_fd_pr__nfet_01v8 w=1 l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit      out    vbc    vbn    dvdd   0      bias_stack
 
 * small-signal probe, zero at DC
 iprobe     0      vbn    dc 0 ac 1
 
 .control
 option numdgt=7
-save v(avdd) v(vbn) v(vbc) v(out) v(c) v(s) i(vout) i(vavdd)
-+ @m.xsource.msky130_fd_pr__nfet_01v8[vdsat] @m.xcascode.msky130_fd_pr__nfet_01v8[vdsat]
+save v(avdd) v(vbn) v(vbc) v(out) v(xunit.cascode) v(xunit.source) i(vout) i(vavdd)
++ @m.xunit.xcs.msky130_fd_pr__nfet_01v8[vdsat] @m.xunit.xcas.msky130_fd_pr__nfet_01v8[vdsat]
 
 * AVDD sweep, unit drain at 1.5 V
 dc vavdd 1.62 1.98 0.01
@@ -51,8 +49,8 @@ echo "unit_shift_pct = $&unit_shift_pct"
 * BSIM4 vdsat is the model's own saturation voltage, velocity saturation included
 alter vout dc = 1.365
 dc vavdd 1.62 1.98 0.01
-let cs_margin_mv  = minimum(v(s) - @m.xsource.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let cas_margin_mv = minimum(v(out) - v(c) - @m.xcascode.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let cs_margin_mv  = minimum(v(xunit.source) - @m.xunit.xcs.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let cas_margin_mv = minimum(v(out) - v(xunit.cascode) - @m.xunit.xcas.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
 echo "cs_margin_mv = $&cs_margin_mv"
 echo "cas_margin_mv = $&cas_margin_mv"
 

@@ -16,7 +16,6 @@ MYSCAD dsr bench -- 1 MHz sine on DVDD at code 128
 * the sine starts at the rising edge of period 4 and spans the last 20 periods
 .param ripple_amplitude=50m
 .param reset_periods=2 data_high_ns=2 data_low_ns=2
-.options reltol=4e-4 klu
 
 VAVDD  avdd   0  {vdd}
 VDVDD  dvdd   0  SIN({dvdd} {ripple_amplitude} 1meg 225n)
@@ -42,5 +41,6 @@ let d6 = v(d6)
 let d7 = v(d7)
 let iout = i(vsense)
 wrdata dsr.txt clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 iout
+rusage all
 .endc
 .end

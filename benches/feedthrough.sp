@@ -14,7 +14,6 @@ MYSCAD feedthrough bench -- constant code 127, strobe running
 .include "../spice/dac.spice"
 
 .param reset_periods=2 data_high_ns=2 data_low_ns=2
-.options reltol=4e-4 klu
 
 VAVDD  avdd   0  {vdd}
 VDVDD  dvdd   0  {dvdd}
@@ -40,5 +39,6 @@ let d6 = v(d6)
 let d7 = v(d7)
 let iout = i(vsense)
 wrdata feedthrough.txt clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 iout
+rusage all
 .endc
 .end

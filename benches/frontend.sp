@@ -39,253 +39,7 @@ Rrst_n     rst_n_source rst_n 50
 * counted from 0 at time 0, carries code 167 (p - 1) mod 256: every code once,
 * with many bits changing at each step, 2 ns after the falling edge.
 
-Vd0        d0_source   0     PWL(
-+ 0 {dvdd}  152n {dvdd} 152.5n 0  202n 0 202.5n {dvdd}  252n {dvdd} 252.5n 0  302n 0 302.5n {dvdd}  352n {dvdd} 352.5n 0
-+ 402n 0 402.5n {dvdd}  452n {dvdd} 452.5n 0  502n 0 502.5n {dvdd}  552n {dvdd} 552.5n 0  602n 0 602.5n {dvdd}  652n {dvdd} 652.5n 0
-+ 702n 0 702.5n {dvdd}  752n {dvdd} 752.5n 0  802n 0 802.5n {dvdd}  852n {dvdd} 852.5n 0  902n 0 902.5n {dvdd}  952n {dvdd} 952.5n 0
-+ 1002n 0 1002.5n {dvdd}  1052n {dvdd} 1052.5n 0  1102n 0 1102.5n {dvdd}  1152n {dvdd} 1152.5n 0  1202n 0 1202.5n {dvdd}  1252n {dvdd} 1252.5n 0
-+ 1302n 0 1302.5n {dvdd}  1352n {dvdd} 1352.5n 0  1402n 0 1402.5n {dvdd}  1452n {dvdd} 1452.5n 0  1502n 0 1502.5n {dvdd}  1552n {dvdd} 1552.5n 0
-+ 1602n 0 1602.5n {dvdd}  1652n {dvdd} 1652.5n 0  1702n 0 1702.5n {dvdd}  1752n {dvdd} 1752.5n 0  1802n 0 1802.5n {dvdd}  1852n {dvdd} 1852.5n 0
-+ 1902n 0 1902.5n {dvdd}  1952n {dvdd} 1952.5n 0  2002n 0 2002.5n {dvdd}  2052n {dvdd} 2052.5n 0  2102n 0 2102.5n {dvdd}  2152n {dvdd} 2152.5n 0
-+ 2202n 0 2202.5n {dvdd}  2252n {dvdd} 2252.5n 0  2302n 0 2302.5n {dvdd}  2352n {dvdd} 2352.5n 0  2402n 0 2402.5n {dvdd}  2452n {dvdd} 2452.5n 0
-+ 2502n 0 2502.5n {dvdd}  2552n {dvdd} 2552.5n 0  2602n 0 2602.5n {dvdd}  2652n {dvdd} 2652.5n 0  2702n 0 2702.5n {dvdd}  2752n {dvdd} 2752.5n 0
-+ 2802n 0 2802.5n {dvdd}  2852n {dvdd} 2852.5n 0  2902n 0 2902.5n {dvdd}  2952n {dvdd} 2952.5n 0  3002n 0 3002.5n {dvdd}  3052n {dvdd} 3052.5n 0
-+ 3102n 0 3102.5n {dvdd}  3152n {dvdd} 3152.5n 0  3202n 0 3202.5n {dvdd}  3252n {dvdd} 3252.5n 0  3302n 0 3302.5n {dvdd}  3352n {dvdd} 3352.5n 0
-+ 3402n 0 3402.5n {dvdd}  3452n {dvdd} 3452.5n 0  3502n 0 3502.5n {dvdd}  3552n {dvdd} 3552.5n 0  3602n 0 3602.5n {dvdd}  3652n {dvdd} 3652.5n 0
-+ 3702n 0 3702.5n {dvdd}  3752n {dvdd} 3752.5n 0  3802n 0 3802.5n {dvdd}  3852n {dvdd} 3852.5n 0  3902n 0 3902.5n {dvdd}  3952n {dvdd} 3952.5n 0
-+ 4002n 0 4002.5n {dvdd}  4052n {dvdd} 4052.5n 0  4102n 0 4102.5n {dvdd}  4152n {dvdd} 4152.5n 0  4202n 0 4202.5n {dvdd}  4252n {dvdd} 4252.5n 0
-+ 4302n 0 4302.5n {dvdd}  4352n {dvdd} 4352.5n 0  4402n 0 4402.5n {dvdd}  4452n {dvdd} 4452.5n 0  4502n 0 4502.5n {dvdd}  4552n {dvdd} 4552.5n 0
-+ 4602n 0 4602.5n {dvdd}  4652n {dvdd} 4652.5n 0  4702n 0 4702.5n {dvdd}  4752n {dvdd} 4752.5n 0  4802n 0 4802.5n {dvdd}  4852n {dvdd} 4852.5n 0
-+ 4902n 0 4902.5n {dvdd}  4952n {dvdd} 4952.5n 0  5002n 0 5002.5n {dvdd}  5052n {dvdd} 5052.5n 0  5102n 0 5102.5n {dvdd}  5152n {dvdd} 5152.5n 0
-+ 5202n 0 5202.5n {dvdd}  5252n {dvdd} 5252.5n 0  5302n 0 5302.5n {dvdd}  5352n {dvdd} 5352.5n 0  5402n 0 5402.5n {dvdd}  5452n {dvdd} 5452.5n 0
-+ 5502n 0 5502.5n {dvdd}  5552n {dvdd} 5552.5n 0  5602n 0 5602.5n {dvdd}  5652n {dvdd} 5652.5n 0  5702n 0 5702.5n {dvdd}  5752n {dvdd} 5752.5n 0
-+ 5802n 0 5802.5n {dvdd}  5852n {dvdd} 5852.5n 0  5902n 0 5902.5n {dvdd}  5952n {dvdd} 5952.5n 0  6002n 0 6002.5n {dvdd}  6052n {dvdd} 6052.5n 0
-+ 6102n 0 6102.5n {dvdd}  6152n {dvdd} 6152.5n 0  6202n 0 6202.5n {dvdd}  6252n {dvdd} 6252.5n 0  6302n 0 6302.5n {dvdd}  6352n {dvdd} 6352.5n 0
-+ 6402n 0 6402.5n {dvdd}  6452n {dvdd} 6452.5n 0  6502n 0 6502.5n {dvdd}  6552n {dvdd} 6552.5n 0  6602n 0 6602.5n {dvdd}  6652n {dvdd} 6652.5n 0
-+ 6702n 0 6702.5n {dvdd}  6752n {dvdd} 6752.5n 0  6802n 0 6802.5n {dvdd}  6852n {dvdd} 6852.5n 0  6902n 0 6902.5n {dvdd}  6952n {dvdd} 6952.5n 0
-+ 7002n 0 7002.5n {dvdd}  7052n {dvdd} 7052.5n 0  7102n 0 7102.5n {dvdd}  7152n {dvdd} 7152.5n 0  7202n 0 7202.5n {dvdd}  7252n {dvdd} 7252.5n 0
-+ 7302n 0 7302.5n {dvdd}  7352n {dvdd} 7352.5n 0  7402n 0 7402.5n {dvdd}  7452n {dvdd} 7452.5n 0  7502n 0 7502.5n {dvdd}  7552n {dvdd} 7552.5n 0
-+ 7602n 0 7602.5n {dvdd}  7652n {dvdd} 7652.5n 0  7702n 0 7702.5n {dvdd}  7752n {dvdd} 7752.5n 0  7802n 0 7802.5n {dvdd}  7852n {dvdd} 7852.5n 0
-+ 7902n 0 7902.5n {dvdd}  7952n {dvdd} 7952.5n 0  8002n 0 8002.5n {dvdd}  8052n {dvdd} 8052.5n 0  8102n 0 8102.5n {dvdd}  8152n {dvdd} 8152.5n 0
-+ 8202n 0 8202.5n {dvdd}  8252n {dvdd} 8252.5n 0  8302n 0 8302.5n {dvdd}  8352n {dvdd} 8352.5n 0  8402n 0 8402.5n {dvdd}  8452n {dvdd} 8452.5n 0
-+ 8502n 0 8502.5n {dvdd}  8552n {dvdd} 8552.5n 0  8602n 0 8602.5n {dvdd}  8652n {dvdd} 8652.5n 0  8702n 0 8702.5n {dvdd}  8752n {dvdd} 8752.5n 0
-+ 8802n 0 8802.5n {dvdd}  8852n {dvdd} 8852.5n 0  8902n 0 8902.5n {dvdd}  8952n {dvdd} 8952.5n 0  9002n 0 9002.5n {dvdd}  9052n {dvdd} 9052.5n 0
-+ 9102n 0 9102.5n {dvdd}  9152n {dvdd} 9152.5n 0  9202n 0 9202.5n {dvdd}  9252n {dvdd} 9252.5n 0  9302n 0 9302.5n {dvdd}  9352n {dvdd} 9352.5n 0
-+ 9402n 0 9402.5n {dvdd}  9452n {dvdd} 9452.5n 0  9502n 0 9502.5n {dvdd}  9552n {dvdd} 9552.5n 0  9602n 0 9602.5n {dvdd}  9652n {dvdd} 9652.5n 0
-+ 9702n 0 9702.5n {dvdd}  9752n {dvdd} 9752.5n 0  9802n 0 9802.5n {dvdd}  9852n {dvdd} 9852.5n 0  9902n 0 9902.5n {dvdd}  9952n {dvdd} 9952.5n 0
-+ 10002n 0 10002.5n {dvdd}  10052n {dvdd} 10052.5n 0  10102n 0 10102.5n {dvdd}  10152n {dvdd} 10152.5n 0  10202n 0 10202.5n {dvdd}  10252n {dvdd} 10252.5n 0
-+ 10302n 0 10302.5n {dvdd}  10352n {dvdd} 10352.5n 0  10402n 0 10402.5n {dvdd}  10452n {dvdd} 10452.5n 0  10502n 0 10502.5n {dvdd}  10552n {dvdd} 10552.5n 0
-+ 10602n 0 10602.5n {dvdd}  10652n {dvdd} 10652.5n 0  10702n 0 10702.5n {dvdd}  10752n {dvdd} 10752.5n 0  10802n 0 10802.5n {dvdd}  10852n {dvdd} 10852.5n 0
-+ 10902n 0 10902.5n {dvdd}  10952n {dvdd} 10952.5n 0  11002n 0 11002.5n {dvdd}  11052n {dvdd} 11052.5n 0  11102n 0 11102.5n {dvdd}  11152n {dvdd} 11152.5n 0
-+ 11202n 0 11202.5n {dvdd}  11252n {dvdd} 11252.5n 0  11302n 0 11302.5n {dvdd}  11352n {dvdd} 11352.5n 0  11402n 0 11402.5n {dvdd}  11452n {dvdd} 11452.5n 0
-+ 11502n 0 11502.5n {dvdd}  11552n {dvdd} 11552.5n 0  11602n 0 11602.5n {dvdd}  11652n {dvdd} 11652.5n 0  11702n 0 11702.5n {dvdd}  11752n {dvdd} 11752.5n 0
-+ 11802n 0 11802.5n {dvdd}  11852n {dvdd} 11852.5n 0  11902n 0 11902.5n {dvdd}  11952n {dvdd} 11952.5n 0  12002n 0 12002.5n {dvdd}  12052n {dvdd} 12052.5n 0
-+ 12102n 0 12102.5n {dvdd}  12152n {dvdd} 12152.5n 0  12202n 0 12202.5n {dvdd}  12252n {dvdd} 12252.5n 0  12302n 0 12302.5n {dvdd}  12352n {dvdd} 12352.5n 0
-+ 12402n 0 12402.5n {dvdd}  12452n {dvdd} 12452.5n 0  12502n 0 12502.5n {dvdd}  12552n {dvdd} 12552.5n 0  12602n 0 12602.5n {dvdd}  12652n {dvdd} 12652.5n 0
-+ 12702n 0 12702.5n {dvdd}  12752n {dvdd} 12752.5n 0  12802n 0 12802.5n {dvdd}  12852n {dvdd} 12852.5n 0
-+ )
-
-Vd1        d1_source   0     PWL(
-+ 0 {dvdd}  202n {dvdd} 202.5n 0  302n 0 302.5n {dvdd}  402n {dvdd} 402.5n 0  502n 0 502.5n {dvdd}  602n {dvdd} 602.5n 0
-+ 702n 0 702.5n {dvdd}  802n {dvdd} 802.5n 0  902n 0 902.5n {dvdd}  1002n {dvdd} 1002.5n 0  1102n 0 1102.5n {dvdd}  1202n {dvdd} 1202.5n 0
-+ 1302n 0 1302.5n {dvdd}  1402n {dvdd} 1402.5n 0  1502n 0 1502.5n {dvdd}  1602n {dvdd} 1602.5n 0  1702n 0 1702.5n {dvdd}  1802n {dvdd} 1802.5n 0
-+ 1902n 0 1902.5n {dvdd}  2002n {dvdd} 2002.5n 0  2102n 0 2102.5n {dvdd}  2202n {dvdd} 2202.5n 0  2302n 0 2302.5n {dvdd}  2402n {dvdd} 2402.5n 0
-+ 2502n 0 2502.5n {dvdd}  2602n {dvdd} 2602.5n 0  2702n 0 2702.5n {dvdd}  2802n {dvdd} 2802.5n 0  2902n 0 2902.5n {dvdd}  3002n {dvdd} 3002.5n 0
-+ 3102n 0 3102.5n {dvdd}  3202n {dvdd} 3202.5n 0  3302n 0 3302.5n {dvdd}  3402n {dvdd} 3402.5n 0  3502n 0 3502.5n {dvdd}  3602n {dvdd} 3602.5n 0
-+ 3702n 0 3702.5n {dvdd}  3802n {dvdd} 3802.5n 0  3902n 0 3902.5n {dvdd}  4002n {dvdd} 4002.5n 0  4102n 0 4102.5n {dvdd}  4202n {dvdd} 4202.5n 0
-+ 4302n 0 4302.5n {dvdd}  4402n {dvdd} 4402.5n 0  4502n 0 4502.5n {dvdd}  4602n {dvdd} 4602.5n 0  4702n 0 4702.5n {dvdd}  4802n {dvdd} 4802.5n 0
-+ 4902n 0 4902.5n {dvdd}  5002n {dvdd} 5002.5n 0  5102n 0 5102.5n {dvdd}  5202n {dvdd} 5202.5n 0  5302n 0 5302.5n {dvdd}  5402n {dvdd} 5402.5n 0
-+ 5502n 0 5502.5n {dvdd}  5602n {dvdd} 5602.5n 0  5702n 0 5702.5n {dvdd}  5802n {dvdd} 5802.5n 0  5902n 0 5902.5n {dvdd}  6002n {dvdd} 6002.5n 0
-+ 6102n 0 6102.5n {dvdd}  6202n {dvdd} 6202.5n 0  6302n 0 6302.5n {dvdd}  6402n {dvdd} 6402.5n 0  6502n 0 6502.5n {dvdd}  6602n {dvdd} 6602.5n 0
-+ 6702n 0 6702.5n {dvdd}  6802n {dvdd} 6802.5n 0  6902n 0 6902.5n {dvdd}  7002n {dvdd} 7002.5n 0  7102n 0 7102.5n {dvdd}  7202n {dvdd} 7202.5n 0
-+ 7302n 0 7302.5n {dvdd}  7402n {dvdd} 7402.5n 0  7502n 0 7502.5n {dvdd}  7602n {dvdd} 7602.5n 0  7702n 0 7702.5n {dvdd}  7802n {dvdd} 7802.5n 0
-+ 7902n 0 7902.5n {dvdd}  8002n {dvdd} 8002.5n 0  8102n 0 8102.5n {dvdd}  8202n {dvdd} 8202.5n 0  8302n 0 8302.5n {dvdd}  8402n {dvdd} 8402.5n 0
-+ 8502n 0 8502.5n {dvdd}  8602n {dvdd} 8602.5n 0  8702n 0 8702.5n {dvdd}  8802n {dvdd} 8802.5n 0  8902n 0 8902.5n {dvdd}  9002n {dvdd} 9002.5n 0
-+ 9102n 0 9102.5n {dvdd}  9202n {dvdd} 9202.5n 0  9302n 0 9302.5n {dvdd}  9402n {dvdd} 9402.5n 0  9502n 0 9502.5n {dvdd}  9602n {dvdd} 9602.5n 0
-+ 9702n 0 9702.5n {dvdd}  9802n {dvdd} 9802.5n 0  9902n 0 9902.5n {dvdd}  10002n {dvdd} 10002.5n 0  10102n 0 10102.5n {dvdd}  10202n {dvdd} 10202.5n 0
-+ 10302n 0 10302.5n {dvdd}  10402n {dvdd} 10402.5n 0  10502n 0 10502.5n {dvdd}  10602n {dvdd} 10602.5n 0  10702n 0 10702.5n {dvdd}  10802n {dvdd} 10802.5n 0
-+ 10902n 0 10902.5n {dvdd}  11002n {dvdd} 11002.5n 0  11102n 0 11102.5n {dvdd}  11202n {dvdd} 11202.5n 0  11302n 0 11302.5n {dvdd}  11402n {dvdd} 11402.5n 0
-+ 11502n 0 11502.5n {dvdd}  11602n {dvdd} 11602.5n 0  11702n 0 11702.5n {dvdd}  11802n {dvdd} 11802.5n 0  11902n 0 11902.5n {dvdd}  12002n {dvdd} 12002.5n 0
-+ 12102n 0 12102.5n {dvdd}  12202n {dvdd} 12202.5n 0  12302n 0 12302.5n {dvdd}  12402n {dvdd} 12402.5n 0  12502n 0 12502.5n {dvdd}  12602n {dvdd} 12602.5n 0
-+ 12702n 0 12702.5n {dvdd}  12802n {dvdd} 12802.5n 0
-+ )
-
-Vd2        d2_source   0     PWL(
-+ 0 {dvdd}  302n {dvdd} 302.5n 0  502n 0 502.5n {dvdd}  702n {dvdd} 702.5n 0  902n 0 902.5n {dvdd}  1102n {dvdd} 1102.5n 0
-+ 1302n 0 1302.5n {dvdd}  1502n {dvdd} 1502.5n 0  1702n 0 1702.5n {dvdd}  1902n {dvdd} 1902.5n 0  2102n 0 2102.5n {dvdd}  2302n {dvdd} 2302.5n 0
-+ 2502n 0 2502.5n {dvdd}  2702n {dvdd} 2702.5n 0  2902n 0 2902.5n {dvdd}  3102n {dvdd} 3102.5n 0  3302n 0 3302.5n {dvdd}  3502n {dvdd} 3502.5n 0
-+ 3702n 0 3702.5n {dvdd}  3902n {dvdd} 3902.5n 0  4102n 0 4102.5n {dvdd}  4302n {dvdd} 4302.5n 0  4502n 0 4502.5n {dvdd}  4702n {dvdd} 4702.5n 0
-+ 4902n 0 4902.5n {dvdd}  5102n {dvdd} 5102.5n 0  5302n 0 5302.5n {dvdd}  5502n {dvdd} 5502.5n 0  5702n 0 5702.5n {dvdd}  5902n {dvdd} 5902.5n 0
-+ 6102n 0 6102.5n {dvdd}  6302n {dvdd} 6302.5n 0  6502n 0 6502.5n {dvdd}  6702n {dvdd} 6702.5n 0  6902n 0 6902.5n {dvdd}  7102n {dvdd} 7102.5n 0
-+ 7302n 0 7302.5n {dvdd}  7502n {dvdd} 7502.5n 0  7702n 0 7702.5n {dvdd}  7902n {dvdd} 7902.5n 0  8102n 0 8102.5n {dvdd}  8302n {dvdd} 8302.5n 0
-+ 8502n 0 8502.5n {dvdd}  8702n {dvdd} 8702.5n 0  8902n 0 8902.5n {dvdd}  9102n {dvdd} 9102.5n 0  9302n 0 9302.5n {dvdd}  9502n {dvdd} 9502.5n 0
-+ 9702n 0 9702.5n {dvdd}  9902n {dvdd} 9902.5n 0  10102n 0 10102.5n {dvdd}  10302n {dvdd} 10302.5n 0  10502n 0 10502.5n {dvdd}  10702n {dvdd} 10702.5n 0
-+ 10902n 0 10902.5n {dvdd}  11102n {dvdd} 11102.5n 0  11302n 0 11302.5n {dvdd}  11502n {dvdd} 11502.5n 0  11702n 0 11702.5n {dvdd}  11902n {dvdd} 11902.5n 0
-+ 12102n 0 12102.5n {dvdd}  12302n {dvdd} 12302.5n 0  12502n 0 12502.5n {dvdd}  12702n {dvdd} 12702.5n 0
-+ )
-
-Vd3        d3_source   0     PWL(
-+ 0 {dvdd}  102n {dvdd} 102.5n 0  152n 0 152.5n {dvdd}  202n {dvdd} 202.5n 0  252n 0 252.5n {dvdd}  302n {dvdd} 302.5n 0
-+ 352n 0 352.5n {dvdd}  402n {dvdd} 402.5n 0  452n 0 452.5n {dvdd}  552n {dvdd} 552.5n 0  602n 0 602.5n {dvdd}  652n {dvdd} 652.5n 0
-+ 702n 0 702.5n {dvdd}  752n {dvdd} 752.5n 0  802n 0 802.5n {dvdd}  852n {dvdd} 852.5n 0  952n 0 952.5n {dvdd}  1002n {dvdd} 1002.5n 0
-+ 1052n 0 1052.5n {dvdd}  1102n {dvdd} 1102.5n 0  1152n 0 1152.5n {dvdd}  1202n {dvdd} 1202.5n 0  1252n 0 1252.5n {dvdd}  1352n {dvdd} 1352.5n 0
-+ 1402n 0 1402.5n {dvdd}  1452n {dvdd} 1452.5n 0  1502n 0 1502.5n {dvdd}  1552n {dvdd} 1552.5n 0  1602n 0 1602.5n {dvdd}  1652n {dvdd} 1652.5n 0
-+ 1752n 0 1752.5n {dvdd}  1802n {dvdd} 1802.5n 0  1852n 0 1852.5n {dvdd}  1902n {dvdd} 1902.5n 0  1952n 0 1952.5n {dvdd}  2002n {dvdd} 2002.5n 0
-+ 2052n 0 2052.5n {dvdd}  2152n {dvdd} 2152.5n 0  2202n 0 2202.5n {dvdd}  2252n {dvdd} 2252.5n 0  2302n 0 2302.5n {dvdd}  2352n {dvdd} 2352.5n 0
-+ 2402n 0 2402.5n {dvdd}  2452n {dvdd} 2452.5n 0  2552n 0 2552.5n {dvdd}  2602n {dvdd} 2602.5n 0  2652n 0 2652.5n {dvdd}  2702n {dvdd} 2702.5n 0
-+ 2752n 0 2752.5n {dvdd}  2802n {dvdd} 2802.5n 0  2852n 0 2852.5n {dvdd}  2952n {dvdd} 2952.5n 0  3002n 0 3002.5n {dvdd}  3052n {dvdd} 3052.5n 0
-+ 3102n 0 3102.5n {dvdd}  3152n {dvdd} 3152.5n 0  3202n 0 3202.5n {dvdd}  3252n {dvdd} 3252.5n 0  3352n 0 3352.5n {dvdd}  3402n {dvdd} 3402.5n 0
-+ 3452n 0 3452.5n {dvdd}  3502n {dvdd} 3502.5n 0  3552n 0 3552.5n {dvdd}  3602n {dvdd} 3602.5n 0  3652n 0 3652.5n {dvdd}  3752n {dvdd} 3752.5n 0
-+ 3802n 0 3802.5n {dvdd}  3852n {dvdd} 3852.5n 0  3902n 0 3902.5n {dvdd}  3952n {dvdd} 3952.5n 0  4002n 0 4002.5n {dvdd}  4052n {dvdd} 4052.5n 0
-+ 4152n 0 4152.5n {dvdd}  4202n {dvdd} 4202.5n 0  4252n 0 4252.5n {dvdd}  4302n {dvdd} 4302.5n 0  4352n 0 4352.5n {dvdd}  4402n {dvdd} 4402.5n 0
-+ 4452n 0 4452.5n {dvdd}  4552n {dvdd} 4552.5n 0  4602n 0 4602.5n {dvdd}  4652n {dvdd} 4652.5n 0  4702n 0 4702.5n {dvdd}  4752n {dvdd} 4752.5n 0
-+ 4802n 0 4802.5n {dvdd}  4852n {dvdd} 4852.5n 0  4952n 0 4952.5n {dvdd}  5002n {dvdd} 5002.5n 0  5052n 0 5052.5n {dvdd}  5102n {dvdd} 5102.5n 0
-+ 5152n 0 5152.5n {dvdd}  5202n {dvdd} 5202.5n 0  5252n 0 5252.5n {dvdd}  5352n {dvdd} 5352.5n 0  5402n 0 5402.5n {dvdd}  5452n {dvdd} 5452.5n 0
-+ 5502n 0 5502.5n {dvdd}  5552n {dvdd} 5552.5n 0  5602n 0 5602.5n {dvdd}  5652n {dvdd} 5652.5n 0  5752n 0 5752.5n {dvdd}  5802n {dvdd} 5802.5n 0
-+ 5852n 0 5852.5n {dvdd}  5902n {dvdd} 5902.5n 0  5952n 0 5952.5n {dvdd}  6002n {dvdd} 6002.5n 0  6052n 0 6052.5n {dvdd}  6152n {dvdd} 6152.5n 0
-+ 6202n 0 6202.5n {dvdd}  6252n {dvdd} 6252.5n 0  6302n 0 6302.5n {dvdd}  6352n {dvdd} 6352.5n 0  6402n 0 6402.5n {dvdd}  6452n {dvdd} 6452.5n 0
-+ 6552n 0 6552.5n {dvdd}  6602n {dvdd} 6602.5n 0  6652n 0 6652.5n {dvdd}  6702n {dvdd} 6702.5n 0  6752n 0 6752.5n {dvdd}  6802n {dvdd} 6802.5n 0
-+ 6852n 0 6852.5n {dvdd}  6952n {dvdd} 6952.5n 0  7002n 0 7002.5n {dvdd}  7052n {dvdd} 7052.5n 0  7102n 0 7102.5n {dvdd}  7152n {dvdd} 7152.5n 0
-+ 7202n 0 7202.5n {dvdd}  7252n {dvdd} 7252.5n 0  7352n 0 7352.5n {dvdd}  7402n {dvdd} 7402.5n 0  7452n 0 7452.5n {dvdd}  7502n {dvdd} 7502.5n 0
-+ 7552n 0 7552.5n {dvdd}  7602n {dvdd} 7602.5n 0  7652n 0 7652.5n {dvdd}  7752n {dvdd} 7752.5n 0  7802n 0 7802.5n {dvdd}  7852n {dvdd} 7852.5n 0
-+ 7902n 0 7902.5n {dvdd}  7952n {dvdd} 7952.5n 0  8002n 0 8002.5n {dvdd}  8052n {dvdd} 8052.5n 0  8152n 0 8152.5n {dvdd}  8202n {dvdd} 8202.5n 0
-+ 8252n 0 8252.5n {dvdd}  8302n {dvdd} 8302.5n 0  8352n 0 8352.5n {dvdd}  8402n {dvdd} 8402.5n 0  8452n 0 8452.5n {dvdd}  8552n {dvdd} 8552.5n 0
-+ 8602n 0 8602.5n {dvdd}  8652n {dvdd} 8652.5n 0  8702n 0 8702.5n {dvdd}  8752n {dvdd} 8752.5n 0  8802n 0 8802.5n {dvdd}  8852n {dvdd} 8852.5n 0
-+ 8952n 0 8952.5n {dvdd}  9002n {dvdd} 9002.5n 0  9052n 0 9052.5n {dvdd}  9102n {dvdd} 9102.5n 0  9152n 0 9152.5n {dvdd}  9202n {dvdd} 9202.5n 0
-+ 9252n 0 9252.5n {dvdd}  9352n {dvdd} 9352.5n 0  9402n 0 9402.5n {dvdd}  9452n {dvdd} 9452.5n 0  9502n 0 9502.5n {dvdd}  9552n {dvdd} 9552.5n 0
-+ 9602n 0 9602.5n {dvdd}  9652n {dvdd} 9652.5n 0  9752n 0 9752.5n {dvdd}  9802n {dvdd} 9802.5n 0  9852n 0 9852.5n {dvdd}  9902n {dvdd} 9902.5n 0
-+ 9952n 0 9952.5n {dvdd}  10002n {dvdd} 10002.5n 0  10052n 0 10052.5n {dvdd}  10152n {dvdd} 10152.5n 0  10202n 0 10202.5n {dvdd}  10252n {dvdd} 10252.5n 0
-+ 10302n 0 10302.5n {dvdd}  10352n {dvdd} 10352.5n 0  10402n 0 10402.5n {dvdd}  10452n {dvdd} 10452.5n 0  10552n 0 10552.5n {dvdd}  10602n {dvdd} 10602.5n 0
-+ 10652n 0 10652.5n {dvdd}  10702n {dvdd} 10702.5n 0  10752n 0 10752.5n {dvdd}  10802n {dvdd} 10802.5n 0  10852n 0 10852.5n {dvdd}  10952n {dvdd} 10952.5n 0
-+ 11002n 0 11002.5n {dvdd}  11052n {dvdd} 11052.5n 0  11102n 0 11102.5n {dvdd}  11152n {dvdd} 11152.5n 0  11202n 0 11202.5n {dvdd}  11252n {dvdd} 11252.5n 0
-+ 11352n 0 11352.5n {dvdd}  11402n {dvdd} 11402.5n 0  11452n 0 11452.5n {dvdd}  11502n {dvdd} 11502.5n 0  11552n 0 11552.5n {dvdd}  11602n {dvdd} 11602.5n 0
-+ 11652n 0 11652.5n {dvdd}  11752n {dvdd} 11752.5n 0  11802n 0 11802.5n {dvdd}  11852n {dvdd} 11852.5n 0  11902n 0 11902.5n {dvdd}  11952n {dvdd} 11952.5n 0
-+ 12002n 0 12002.5n {dvdd}  12052n {dvdd} 12052.5n 0  12152n 0 12152.5n {dvdd}  12202n {dvdd} 12202.5n 0  12252n 0 12252.5n {dvdd}  12302n {dvdd} 12302.5n 0
-+ 12352n 0 12352.5n {dvdd}  12402n {dvdd} 12402.5n 0  12452n 0 12452.5n {dvdd}  12552n {dvdd} 12552.5n 0  12602n 0 12602.5n {dvdd}  12652n {dvdd} 12652.5n 0
-+ 12702n 0 12702.5n {dvdd}  12752n {dvdd} 12752.5n 0  12802n 0 12802.5n {dvdd}  12852n {dvdd} 12852.5n 0
-+ )
-
-Vd4        d4_source   0     PWL(
-+ 0 {dvdd}  102n {dvdd} 102.5n 0  202n 0 202.5n {dvdd}  302n {dvdd} 302.5n 0  402n 0 402.5n {dvdd}  552n {dvdd} 552.5n 0
-+ 652n 0 652.5n {dvdd}  752n {dvdd} 752.5n 0  852n 0 852.5n {dvdd}  1002n {dvdd} 1002.5n 0  1102n 0 1102.5n {dvdd}  1202n {dvdd} 1202.5n 0
-+ 1352n 0 1352.5n {dvdd}  1452n {dvdd} 1452.5n 0  1552n 0 1552.5n {dvdd}  1652n {dvdd} 1652.5n 0  1802n 0 1802.5n {dvdd}  1902n {dvdd} 1902.5n 0
-+ 2002n 0 2002.5n {dvdd}  2152n {dvdd} 2152.5n 0  2252n 0 2252.5n {dvdd}  2352n {dvdd} 2352.5n 0  2452n 0 2452.5n {dvdd}  2602n {dvdd} 2602.5n 0
-+ 2702n 0 2702.5n {dvdd}  2802n {dvdd} 2802.5n 0  2952n 0 2952.5n {dvdd}  3052n {dvdd} 3052.5n 0  3152n 0 3152.5n {dvdd}  3252n {dvdd} 3252.5n 0
-+ 3402n 0 3402.5n {dvdd}  3502n {dvdd} 3502.5n 0  3602n 0 3602.5n {dvdd}  3752n {dvdd} 3752.5n 0  3852n 0 3852.5n {dvdd}  3952n {dvdd} 3952.5n 0
-+ 4052n 0 4052.5n {dvdd}  4202n {dvdd} 4202.5n 0  4302n 0 4302.5n {dvdd}  4402n {dvdd} 4402.5n 0  4552n 0 4552.5n {dvdd}  4652n {dvdd} 4652.5n 0
-+ 4752n 0 4752.5n {dvdd}  4852n {dvdd} 4852.5n 0  5002n 0 5002.5n {dvdd}  5102n {dvdd} 5102.5n 0  5202n 0 5202.5n {dvdd}  5352n {dvdd} 5352.5n 0
-+ 5452n 0 5452.5n {dvdd}  5552n {dvdd} 5552.5n 0  5652n 0 5652.5n {dvdd}  5802n {dvdd} 5802.5n 0  5902n 0 5902.5n {dvdd}  6002n {dvdd} 6002.5n 0
-+ 6152n 0 6152.5n {dvdd}  6252n {dvdd} 6252.5n 0  6352n 0 6352.5n {dvdd}  6452n {dvdd} 6452.5n 0  6602n 0 6602.5n {dvdd}  6702n {dvdd} 6702.5n 0
-+ 6802n 0 6802.5n {dvdd}  6952n {dvdd} 6952.5n 0  7052n 0 7052.5n {dvdd}  7152n {dvdd} 7152.5n 0  7252n 0 7252.5n {dvdd}  7402n {dvdd} 7402.5n 0
-+ 7502n 0 7502.5n {dvdd}  7602n {dvdd} 7602.5n 0  7752n 0 7752.5n {dvdd}  7852n {dvdd} 7852.5n 0  7952n 0 7952.5n {dvdd}  8052n {dvdd} 8052.5n 0
-+ 8202n 0 8202.5n {dvdd}  8302n {dvdd} 8302.5n 0  8402n 0 8402.5n {dvdd}  8552n {dvdd} 8552.5n 0  8652n 0 8652.5n {dvdd}  8752n {dvdd} 8752.5n 0
-+ 8852n 0 8852.5n {dvdd}  9002n {dvdd} 9002.5n 0  9102n 0 9102.5n {dvdd}  9202n {dvdd} 9202.5n 0  9352n 0 9352.5n {dvdd}  9452n {dvdd} 9452.5n 0
-+ 9552n 0 9552.5n {dvdd}  9652n {dvdd} 9652.5n 0  9802n 0 9802.5n {dvdd}  9902n {dvdd} 9902.5n 0  10002n 0 10002.5n {dvdd}  10152n {dvdd} 10152.5n 0
-+ 10252n 0 10252.5n {dvdd}  10352n {dvdd} 10352.5n 0  10452n 0 10452.5n {dvdd}  10602n {dvdd} 10602.5n 0  10702n 0 10702.5n {dvdd}  10802n {dvdd} 10802.5n 0
-+ 10952n 0 10952.5n {dvdd}  11052n {dvdd} 11052.5n 0  11152n 0 11152.5n {dvdd}  11252n {dvdd} 11252.5n 0  11402n 0 11402.5n {dvdd}  11502n {dvdd} 11502.5n 0
-+ 11602n 0 11602.5n {dvdd}  11752n {dvdd} 11752.5n 0  11852n 0 11852.5n {dvdd}  11952n {dvdd} 11952.5n 0  12052n 0 12052.5n {dvdd}  12202n {dvdd} 12202.5n 0
-+ 12302n 0 12302.5n {dvdd}  12402n {dvdd} 12402.5n 0  12552n 0 12552.5n {dvdd}  12652n {dvdd} 12652.5n 0  12752n 0 12752.5n {dvdd}  12852n {dvdd} 12852.5n 0
-+ )
-
-Vd5        d5_source   0     PWL(
-+ 0 {dvdd}  152n {dvdd} 152.5n 0  202n 0 202.5n {dvdd}  252n {dvdd} 252.5n 0  352n 0 352.5n {dvdd}  402n {dvdd} 402.5n 0
-+ 452n 0 452.5n {dvdd}  502n {dvdd} 502.5n 0  602n 0 602.5n {dvdd}  652n {dvdd} 652.5n 0  702n 0 702.5n {dvdd}  802n {dvdd} 802.5n 0
-+ 852n 0 852.5n {dvdd}  902n {dvdd} 902.5n 0  952n 0 952.5n {dvdd}  1052n {dvdd} 1052.5n 0  1102n 0 1102.5n {dvdd}  1152n {dvdd} 1152.5n 0
-+ 1252n 0 1252.5n {dvdd}  1302n {dvdd} 1302.5n 0  1352n 0 1352.5n {dvdd}  1402n {dvdd} 1402.5n 0  1502n 0 1502.5n {dvdd}  1552n {dvdd} 1552.5n 0
-+ 1602n 0 1602.5n {dvdd}  1702n {dvdd} 1702.5n 0  1752n 0 1752.5n {dvdd}  1802n {dvdd} 1802.5n 0  1852n 0 1852.5n {dvdd}  1952n {dvdd} 1952.5n 0
-+ 2002n 0 2002.5n {dvdd}  2052n {dvdd} 2052.5n 0  2102n 0 2102.5n {dvdd}  2202n {dvdd} 2202.5n 0  2252n 0 2252.5n {dvdd}  2302n {dvdd} 2302.5n 0
-+ 2402n 0 2402.5n {dvdd}  2452n {dvdd} 2452.5n 0  2502n 0 2502.5n {dvdd}  2552n {dvdd} 2552.5n 0  2652n 0 2652.5n {dvdd}  2702n {dvdd} 2702.5n 0
-+ 2752n 0 2752.5n {dvdd}  2852n {dvdd} 2852.5n 0  2902n 0 2902.5n {dvdd}  2952n {dvdd} 2952.5n 0  3002n 0 3002.5n {dvdd}  3102n {dvdd} 3102.5n 0
-+ 3152n 0 3152.5n {dvdd}  3202n {dvdd} 3202.5n 0  3302n 0 3302.5n {dvdd}  3352n {dvdd} 3352.5n 0  3402n 0 3402.5n {dvdd}  3452n {dvdd} 3452.5n 0
-+ 3552n 0 3552.5n {dvdd}  3602n {dvdd} 3602.5n 0  3652n 0 3652.5n {dvdd}  3702n {dvdd} 3702.5n 0  3802n 0 3802.5n {dvdd}  3852n {dvdd} 3852.5n 0
-+ 3902n 0 3902.5n {dvdd}  4002n {dvdd} 4002.5n 0  4052n 0 4052.5n {dvdd}  4102n {dvdd} 4102.5n 0  4152n 0 4152.5n {dvdd}  4252n {dvdd} 4252.5n 0
-+ 4302n 0 4302.5n {dvdd}  4352n {dvdd} 4352.5n 0  4452n 0 4452.5n {dvdd}  4502n {dvdd} 4502.5n 0  4552n 0 4552.5n {dvdd}  4602n {dvdd} 4602.5n 0
-+ 4702n 0 4702.5n {dvdd}  4752n {dvdd} 4752.5n 0  4802n 0 4802.5n {dvdd}  4902n {dvdd} 4902.5n 0  4952n 0 4952.5n {dvdd}  5002n {dvdd} 5002.5n 0
-+ 5052n 0 5052.5n {dvdd}  5152n {dvdd} 5152.5n 0  5202n 0 5202.5n {dvdd}  5252n {dvdd} 5252.5n 0  5302n 0 5302.5n {dvdd}  5402n {dvdd} 5402.5n 0
-+ 5452n 0 5452.5n {dvdd}  5502n {dvdd} 5502.5n 0  5602n 0 5602.5n {dvdd}  5652n {dvdd} 5652.5n 0  5702n 0 5702.5n {dvdd}  5752n {dvdd} 5752.5n 0
-+ 5852n 0 5852.5n {dvdd}  5902n {dvdd} 5902.5n 0  5952n 0 5952.5n {dvdd}  6052n {dvdd} 6052.5n 0  6102n 0 6102.5n {dvdd}  6152n {dvdd} 6152.5n 0
-+ 6202n 0 6202.5n {dvdd}  6302n {dvdd} 6302.5n 0  6352n 0 6352.5n {dvdd}  6402n {dvdd} 6402.5n 0  6502n 0 6502.5n {dvdd}  6552n {dvdd} 6552.5n 0
-+ 6602n 0 6602.5n {dvdd}  6652n {dvdd} 6652.5n 0  6752n 0 6752.5n {dvdd}  6802n {dvdd} 6802.5n 0  6852n 0 6852.5n {dvdd}  6902n {dvdd} 6902.5n 0
-+ 7002n 0 7002.5n {dvdd}  7052n {dvdd} 7052.5n 0  7102n 0 7102.5n {dvdd}  7202n {dvdd} 7202.5n 0  7252n 0 7252.5n {dvdd}  7302n {dvdd} 7302.5n 0
-+ 7352n 0 7352.5n {dvdd}  7452n {dvdd} 7452.5n 0  7502n 0 7502.5n {dvdd}  7552n {dvdd} 7552.5n 0  7652n 0 7652.5n {dvdd}  7702n {dvdd} 7702.5n 0
-+ 7752n 0 7752.5n {dvdd}  7802n {dvdd} 7802.5n 0  7902n 0 7902.5n {dvdd}  7952n {dvdd} 7952.5n 0  8002n 0 8002.5n {dvdd}  8102n {dvdd} 8102.5n 0
-+ 8152n 0 8152.5n {dvdd}  8202n {dvdd} 8202.5n 0  8252n 0 8252.5n {dvdd}  8352n {dvdd} 8352.5n 0  8402n 0 8402.5n {dvdd}  8452n {dvdd} 8452.5n 0
-+ 8502n 0 8502.5n {dvdd}  8602n {dvdd} 8602.5n 0  8652n 0 8652.5n {dvdd}  8702n {dvdd} 8702.5n 0  8802n 0 8802.5n {dvdd}  8852n {dvdd} 8852.5n 0
-+ 8902n 0 8902.5n {dvdd}  8952n {dvdd} 8952.5n 0  9052n 0 9052.5n {dvdd}  9102n {dvdd} 9102.5n 0  9152n 0 9152.5n {dvdd}  9252n {dvdd} 9252.5n 0
-+ 9302n 0 9302.5n {dvdd}  9352n {dvdd} 9352.5n 0  9402n 0 9402.5n {dvdd}  9502n {dvdd} 9502.5n 0  9552n 0 9552.5n {dvdd}  9602n {dvdd} 9602.5n 0
-+ 9702n 0 9702.5n {dvdd}  9752n {dvdd} 9752.5n 0  9802n 0 9802.5n {dvdd}  9852n {dvdd} 9852.5n 0  9952n 0 9952.5n {dvdd}  10002n {dvdd} 10002.5n 0
-+ 10052n 0 10052.5n {dvdd}  10102n {dvdd} 10102.5n 0  10202n 0 10202.5n {dvdd}  10252n {dvdd} 10252.5n 0  10302n 0 10302.5n {dvdd}  10402n {dvdd} 10402.5n 0
-+ 10452n 0 10452.5n {dvdd}  10502n {dvdd} 10502.5n 0  10552n 0 10552.5n {dvdd}  10652n {dvdd} 10652.5n 0  10702n 0 10702.5n {dvdd}  10752n {dvdd} 10752.5n 0
-+ 10852n 0 10852.5n {dvdd}  10902n {dvdd} 10902.5n 0  10952n 0 10952.5n {dvdd}  11002n {dvdd} 11002.5n 0  11102n 0 11102.5n {dvdd}  11152n {dvdd} 11152.5n 0
-+ 11202n 0 11202.5n {dvdd}  11302n {dvdd} 11302.5n 0  11352n 0 11352.5n {dvdd}  11402n {dvdd} 11402.5n 0  11452n 0 11452.5n {dvdd}  11552n {dvdd} 11552.5n 0
-+ 11602n 0 11602.5n {dvdd}  11652n {dvdd} 11652.5n 0  11702n 0 11702.5n {dvdd}  11802n {dvdd} 11802.5n 0  11852n 0 11852.5n {dvdd}  11902n {dvdd} 11902.5n 0
-+ 12002n 0 12002.5n {dvdd}  12052n {dvdd} 12052.5n 0  12102n 0 12102.5n {dvdd}  12152n {dvdd} 12152.5n 0  12252n 0 12252.5n {dvdd}  12302n {dvdd} 12302.5n 0
-+ 12352n 0 12352.5n {dvdd}  12452n {dvdd} 12452.5n 0  12502n 0 12502.5n {dvdd}  12552n {dvdd} 12552.5n 0  12602n 0 12602.5n {dvdd}  12702n {dvdd} 12702.5n 0
-+ 12752n 0 12752.5n {dvdd}  12802n {dvdd} 12802.5n 0
-+ )
-
-Vd6        d6_source   0     PWL(
-+ 0 {dvdd}  102n {dvdd} 102.5n 0  152n 0 152.5n {dvdd}  252n {dvdd} 252.5n 0  302n 0 302.5n {dvdd}  402n {dvdd} 402.5n 0
-+ 502n 0 502.5n {dvdd}  552n {dvdd} 552.5n 0  652n 0 652.5n {dvdd}  752n {dvdd} 752.5n 0  802n 0 802.5n {dvdd}  902n {dvdd} 902.5n 0
-+ 1002n 0 1002.5n {dvdd}  1052n {dvdd} 1052.5n 0  1152n 0 1152.5n {dvdd}  1202n {dvdd} 1202.5n 0  1302n 0 1302.5n {dvdd}  1402n {dvdd} 1402.5n 0
-+ 1452n 0 1452.5n {dvdd}  1552n {dvdd} 1552.5n 0  1652n 0 1652.5n {dvdd}  1702n {dvdd} 1702.5n 0  1802n 0 1802.5n {dvdd}  1902n {dvdd} 1902.5n 0
-+ 1952n 0 1952.5n {dvdd}  2052n {dvdd} 2052.5n 0  2152n 0 2152.5n {dvdd}  2202n {dvdd} 2202.5n 0  2302n 0 2302.5n {dvdd}  2352n {dvdd} 2352.5n 0
-+ 2452n 0 2452.5n {dvdd}  2552n {dvdd} 2552.5n 0  2602n 0 2602.5n {dvdd}  2702n {dvdd} 2702.5n 0  2802n 0 2802.5n {dvdd}  2852n {dvdd} 2852.5n 0
-+ 2952n 0 2952.5n {dvdd}  3052n {dvdd} 3052.5n 0  3102n 0 3102.5n {dvdd}  3202n {dvdd} 3202.5n 0  3252n 0 3252.5n {dvdd}  3352n {dvdd} 3352.5n 0
-+ 3452n 0 3452.5n {dvdd}  3502n {dvdd} 3502.5n 0  3602n 0 3602.5n {dvdd}  3702n {dvdd} 3702.5n 0  3752n 0 3752.5n {dvdd}  3852n {dvdd} 3852.5n 0
-+ 3952n 0 3952.5n {dvdd}  4002n {dvdd} 4002.5n 0  4102n 0 4102.5n {dvdd}  4202n {dvdd} 4202.5n 0  4252n 0 4252.5n {dvdd}  4352n {dvdd} 4352.5n 0
-+ 4402n 0 4402.5n {dvdd}  4502n {dvdd} 4502.5n 0  4602n 0 4602.5n {dvdd}  4652n {dvdd} 4652.5n 0  4752n 0 4752.5n {dvdd}  4852n {dvdd} 4852.5n 0
-+ 4902n 0 4902.5n {dvdd}  5002n {dvdd} 5002.5n 0  5102n 0 5102.5n {dvdd}  5152n {dvdd} 5152.5n 0  5252n 0 5252.5n {dvdd}  5352n {dvdd} 5352.5n 0
-+ 5402n 0 5402.5n {dvdd}  5502n {dvdd} 5502.5n 0  5552n 0 5552.5n {dvdd}  5652n {dvdd} 5652.5n 0  5752n 0 5752.5n {dvdd}  5802n {dvdd} 5802.5n 0
-+ 5902n 0 5902.5n {dvdd}  6002n {dvdd} 6002.5n 0  6052n 0 6052.5n {dvdd}  6152n {dvdd} 6152.5n 0  6252n 0 6252.5n {dvdd}  6302n {dvdd} 6302.5n 0
-+ 6402n 0 6402.5n {dvdd}  6452n {dvdd} 6452.5n 0  6552n 0 6552.5n {dvdd}  6652n {dvdd} 6652.5n 0  6702n 0 6702.5n {dvdd}  6802n {dvdd} 6802.5n 0
-+ 6902n 0 6902.5n {dvdd}  6952n {dvdd} 6952.5n 0  7052n 0 7052.5n {dvdd}  7152n {dvdd} 7152.5n 0  7202n 0 7202.5n {dvdd}  7302n {dvdd} 7302.5n 0
-+ 7402n 0 7402.5n {dvdd}  7452n {dvdd} 7452.5n 0  7552n 0 7552.5n {dvdd}  7602n {dvdd} 7602.5n 0  7702n 0 7702.5n {dvdd}  7802n {dvdd} 7802.5n 0
-+ 7852n 0 7852.5n {dvdd}  7952n {dvdd} 7952.5n 0  8052n 0 8052.5n {dvdd}  8102n {dvdd} 8102.5n 0  8202n 0 8202.5n {dvdd}  8302n {dvdd} 8302.5n 0
-+ 8352n 0 8352.5n {dvdd}  8452n {dvdd} 8452.5n 0  8552n 0 8552.5n {dvdd}  8602n {dvdd} 8602.5n 0  8702n 0 8702.5n {dvdd}  8752n {dvdd} 8752.5n 0
-+ 8852n 0 8852.5n {dvdd}  8952n {dvdd} 8952.5n 0  9002n 0 9002.5n {dvdd}  9102n {dvdd} 9102.5n 0  9202n 0 9202.5n {dvdd}  9252n {dvdd} 9252.5n 0
-+ 9352n 0 9352.5n {dvdd}  9452n {dvdd} 9452.5n 0  9502n 0 9502.5n {dvdd}  9602n {dvdd} 9602.5n 0  9652n 0 9652.5n {dvdd}  9752n {dvdd} 9752.5n 0
-+ 9852n 0 9852.5n {dvdd}  9902n {dvdd} 9902.5n 0  10002n 0 10002.5n {dvdd}  10102n {dvdd} 10102.5n 0  10152n 0 10152.5n {dvdd}  10252n {dvdd} 10252.5n 0
-+ 10352n 0 10352.5n {dvdd}  10402n {dvdd} 10402.5n 0  10502n 0 10502.5n {dvdd}  10602n {dvdd} 10602.5n 0  10652n 0 10652.5n {dvdd}  10752n {dvdd} 10752.5n 0
-+ 10802n 0 10802.5n {dvdd}  10902n {dvdd} 10902.5n 0  11002n 0 11002.5n {dvdd}  11052n {dvdd} 11052.5n 0  11152n 0 11152.5n {dvdd}  11252n {dvdd} 11252.5n 0
-+ 11302n 0 11302.5n {dvdd}  11402n {dvdd} 11402.5n 0  11502n 0 11502.5n {dvdd}  11552n {dvdd} 11552.5n 0  11652n 0 11652.5n {dvdd}  11752n {dvdd} 11752.5n 0
-+ 11802n 0 11802.5n {dvdd}  11902n {dvdd} 11902.5n 0  11952n 0 11952.5n {dvdd}  12052n {dvdd} 12052.5n 0  12152n 0 12152.5n {dvdd}  12202n {dvdd} 12202.5n 0
-+ 12302n 0 12302.5n {dvdd}  12402n {dvdd} 12402.5n 0  12452n 0 12452.5n {dvdd}  12552n {dvdd} 12552.5n 0  12652n 0 12652.5n {dvdd}  12702n {dvdd} 12702.5n 0
-+ 12802n 0 12802.5n {dvdd}  12852n {dvdd} 12852.5n 0
-+ )
-
-Vd7        d7_source   0     PWL(
-+ 0 {dvdd}  152n {dvdd} 152.5n 0  202n 0 202.5n {dvdd}  302n {dvdd} 302.5n 0  352n 0 352.5n {dvdd}  452n {dvdd} 452.5n 0
-+ 502n 0 502.5n {dvdd}  602n {dvdd} 602.5n 0  652n 0 652.5n {dvdd}  702n {dvdd} 702.5n 0  802n 0 802.5n {dvdd}  852n {dvdd} 852.5n 0
-+ 952n 0 952.5n {dvdd}  1002n {dvdd} 1002.5n 0  1102n 0 1102.5n {dvdd}  1152n {dvdd} 1152.5n 0  1252n 0 1252.5n {dvdd}  1302n {dvdd} 1302.5n 0
-+ 1352n 0 1352.5n {dvdd}  1452n {dvdd} 1452.5n 0  1502n 0 1502.5n {dvdd}  1602n {dvdd} 1602.5n 0  1652n 0 1652.5n {dvdd}  1752n {dvdd} 1752.5n 0
-+ 1802n 0 1802.5n {dvdd}  1852n {dvdd} 1852.5n 0  1952n 0 1952.5n {dvdd}  2002n {dvdd} 2002.5n 0  2102n 0 2102.5n {dvdd}  2152n {dvdd} 2152.5n 0
-+ 2252n 0 2252.5n {dvdd}  2302n {dvdd} 2302.5n 0  2402n 0 2402.5n {dvdd}  2452n {dvdd} 2452.5n 0  2502n 0 2502.5n {dvdd}  2602n {dvdd} 2602.5n 0
-+ 2652n 0 2652.5n {dvdd}  2752n {dvdd} 2752.5n 0  2802n 0 2802.5n {dvdd}  2902n {dvdd} 2902.5n 0  2952n 0 2952.5n {dvdd}  3002n {dvdd} 3002.5n 0
-+ 3102n 0 3102.5n {dvdd}  3152n {dvdd} 3152.5n 0  3252n 0 3252.5n {dvdd}  3302n {dvdd} 3302.5n 0  3402n 0 3402.5n {dvdd}  3452n {dvdd} 3452.5n 0
-+ 3552n 0 3552.5n {dvdd}  3602n {dvdd} 3602.5n 0  3652n 0 3652.5n {dvdd}  3752n {dvdd} 3752.5n 0  3802n 0 3802.5n {dvdd}  3902n {dvdd} 3902.5n 0
-+ 3952n 0 3952.5n {dvdd}  4052n {dvdd} 4052.5n 0  4102n 0 4102.5n {dvdd}  4152n {dvdd} 4152.5n 0  4252n 0 4252.5n {dvdd}  4302n {dvdd} 4302.5n 0
-+ 4402n 0 4402.5n {dvdd}  4452n {dvdd} 4452.5n 0  4552n 0 4552.5n {dvdd}  4602n {dvdd} 4602.5n 0  4702n 0 4702.5n {dvdd}  4752n {dvdd} 4752.5n 0
-+ 4802n 0 4802.5n {dvdd}  4902n {dvdd} 4902.5n 0  4952n 0 4952.5n {dvdd}  5052n {dvdd} 5052.5n 0  5102n 0 5102.5n {dvdd}  5202n {dvdd} 5202.5n 0
-+ 5252n 0 5252.5n {dvdd}  5302n {dvdd} 5302.5n 0  5402n 0 5402.5n {dvdd}  5452n {dvdd} 5452.5n 0  5552n 0 5552.5n {dvdd}  5602n {dvdd} 5602.5n 0
-+ 5702n 0 5702.5n {dvdd}  5752n {dvdd} 5752.5n 0  5852n 0 5852.5n {dvdd}  5902n {dvdd} 5902.5n 0  5952n 0 5952.5n {dvdd}  6052n {dvdd} 6052.5n 0
-+ 6102n 0 6102.5n {dvdd}  6202n {dvdd} 6202.5n 0  6252n 0 6252.5n {dvdd}  6352n {dvdd} 6352.5n 0  6402n 0 6402.5n {dvdd}  6502n {dvdd} 6502.5n 0
-+ 6552n 0 6552.5n {dvdd}  6602n {dvdd} 6602.5n 0  6702n 0 6702.5n {dvdd}  6752n {dvdd} 6752.5n 0  6852n 0 6852.5n {dvdd}  6902n {dvdd} 6902.5n 0
-+ 7002n 0 7002.5n {dvdd}  7052n {dvdd} 7052.5n 0  7102n 0 7102.5n {dvdd}  7202n {dvdd} 7202.5n 0  7252n 0 7252.5n {dvdd}  7352n {dvdd} 7352.5n 0
-+ 7402n 0 7402.5n {dvdd}  7502n {dvdd} 7502.5n 0  7552n 0 7552.5n {dvdd}  7652n {dvdd} 7652.5n 0  7702n 0 7702.5n {dvdd}  7752n {dvdd} 7752.5n 0
-+ 7852n 0 7852.5n {dvdd}  7902n {dvdd} 7902.5n 0  8002n 0 8002.5n {dvdd}  8052n {dvdd} 8052.5n 0  8152n 0 8152.5n {dvdd}  8202n {dvdd} 8202.5n 0
-+ 8252n 0 8252.5n {dvdd}  8352n {dvdd} 8352.5n 0  8402n 0 8402.5n {dvdd}  8502n {dvdd} 8502.5n 0  8552n 0 8552.5n {dvdd}  8652n {dvdd} 8652.5n 0
-+ 8702n 0 8702.5n {dvdd}  8802n {dvdd} 8802.5n 0  8852n 0 8852.5n {dvdd}  8902n {dvdd} 8902.5n 0  9002n 0 9002.5n {dvdd}  9052n {dvdd} 9052.5n 0
-+ 9152n 0 9152.5n {dvdd}  9202n {dvdd} 9202.5n 0  9302n 0 9302.5n {dvdd}  9352n {dvdd} 9352.5n 0  9402n 0 9402.5n {dvdd}  9502n {dvdd} 9502.5n 0
-+ 9552n 0 9552.5n {dvdd}  9652n {dvdd} 9652.5n 0  9702n 0 9702.5n {dvdd}  9802n {dvdd} 9802.5n 0  9852n 0 9852.5n {dvdd}  9952n {dvdd} 9952.5n 0
-+ 10002n 0 10002.5n {dvdd}  10052n {dvdd} 10052.5n 0  10152n 0 10152.5n {dvdd}  10202n {dvdd} 10202.5n 0  10302n 0 10302.5n {dvdd}  10352n {dvdd} 10352.5n 0
-+ 10452n 0 10452.5n {dvdd}  10502n {dvdd} 10502.5n 0  10552n 0 10552.5n {dvdd}  10652n {dvdd} 10652.5n 0  10702n 0 10702.5n {dvdd}  10802n {dvdd} 10802.5n 0
-+ 10852n 0 10852.5n {dvdd}  10952n {dvdd} 10952.5n 0  11002n 0 11002.5n {dvdd}  11102n {dvdd} 11102.5n 0  11152n 0 11152.5n {dvdd}  11202n {dvdd} 11202.5n 0
-+ 11302n 0 11302.5n {dvdd}  11352n {dvdd} 11352.5n 0  11452n 0 11452.5n {dvdd}  11502n {dvdd} 11502.5n 0  11602n 0 11602.5n {dvdd}  11652n {dvdd} 11652.5n 0
-+ 11702n 0 11702.5n {dvdd}  11802n {dvdd} 11802.5n 0  11852n 0 11852.5n {dvdd}  11952n {dvdd} 11952.5n 0  12002n 0 12002.5n {dvdd}  12102n {dvdd} 12102.5n 0
-+ 12152n 0 12152.5n {dvdd}  12252n {dvdd} 12252.5n 0  12302n 0 12302.5n {dvdd}  12352n {dvdd} 12352.5n 0  12452n 0 12452.5n {dvdd}  12502n {dvdd} 12502.5n 0
-+ 12602n 0 12602.5n {dvdd}  12652n {dvdd} 12652.5n 0  12752n 0 12752.5n {dvdd}  12802n {dvdd} 12802.5n 0
-+ )
+.include "stimulus/frontend.inc"
 
 Rd0        d0_source   d0    50
 Rd1        d1_source   d1    50
@@ -402,6 +156,11 @@ Cstbb4     stbb_far     0     180f
 run
 
 * strobe ordering and phases, every cycle after reset
+* Every edge is looked for inside its own period (td, from and to), so that a
+* missing edge fails its measure: from td alone the search would read the next
+* period's edge, and a failed measure keeps the last period's value. Each edge
+* is timed from the start of its window (trig at), because a measure keeps six
+* digits and an absolute time would lose 10 ps at 12 us.
 let half     = 0.5 * mean(v(dvdd))
 let lead     = 1
 let lag      = 1
@@ -410,18 +169,24 @@ let latency  = 0
 let period   = 2
 while period < 258
   let rise_from = 50e-9 * period + 20e-9
-  let fall_from = 50e-9 * period - 40e-9
+  let rise_to   = 50e-9 * period + 45e-9
+  let fall_from = 50e-9 * period - 5e-9
+  let fall_to   = 50e-9 * period + 20e-9
 
-  meas tran lead_now trig v(stbb_far) val=$&half fall=1 td=$&rise_from targ v(stb_far) val=$&half rise=1 td=$&rise_from > /dev/null
-  meas tran lag_now trig v(stb_far) val=$&half fall=1 td=$&fall_from targ v(stbb_far) val=$&half rise=1 td=$&fall_from > /dev/null
-  meas tran latency_now trig v(clk) val=$&half rise=1 td=$&rise_from targ v(stb_far) val=$&half rise=1 td=$&rise_from > /dev/null
+  meas tran clock_rise trig at=$&rise_from targ v(clk) val=$&half rise=1 td=$&rise_from from=$&rise_from to=$&rise_to > /dev/null
+  meas tran latch_close trig at=$&rise_from targ v(Xfe.latch) val=$&half fall=1 td=$&rise_from from=$&rise_from to=$&rise_to > /dev/null
+  meas tran latch_n_close trig at=$&rise_from targ v(Xfe.latch_n) val=$&half rise=1 td=$&rise_from from=$&rise_from to=$&rise_to > /dev/null
+  meas tran strobe_on trig at=$&rise_from targ v(stbb_far) val=$&half fall=1 td=$&rise_from from=$&rise_from to=$&rise_to > /dev/null
+  meas tran stb_on trig at=$&rise_from targ v(stb_far) val=$&half rise=1 td=$&rise_from from=$&rise_from to=$&rise_to > /dev/null
 
-  meas tran latch_close when v(Xfe.latch)=$&half fall=1 td=$&rise_from > /dev/null
-  meas tran latch_n_close when v(Xfe.latch_n)=$&half rise=1 td=$&rise_from > /dev/null
-  meas tran strobe_on when v(stbb_far)=$&half fall=1 td=$&rise_from > /dev/null
-  meas tran strobe_off when v(stbb_far)=$&half rise=1 td=$&fall_from > /dev/null
-  meas tran latch_open when v(Xfe.latch)=$&half rise=1 td=$&fall_from > /dev/null
-  meas tran latch_n_open when v(Xfe.latch_n)=$&half fall=1 td=$&fall_from > /dev/null
+  meas tran stb_off trig at=$&fall_from targ v(stb_far) val=$&half fall=1 td=$&fall_from from=$&fall_from to=$&fall_to > /dev/null
+  meas tran strobe_off trig at=$&fall_from targ v(stbb_far) val=$&half rise=1 td=$&fall_from from=$&fall_from to=$&fall_to > /dev/null
+  meas tran latch_open trig at=$&fall_from targ v(Xfe.latch) val=$&half rise=1 td=$&fall_from from=$&fall_from to=$&fall_to > /dev/null
+  meas tran latch_n_open trig at=$&fall_from targ v(Xfe.latch_n) val=$&half fall=1 td=$&fall_from from=$&fall_from to=$&fall_to > /dev/null
+
+  let lead_now    = stb_on - strobe_on
+  let lag_now     = strobe_off - stb_off
+  let latency_now = stb_on - clock_rise
 
   let closed = latch_close
   if latch_n_close > closed
@@ -509,6 +274,9 @@ let row13 = v(row13)
 let row14 = v(row14)
 let row15 = v(row15)
 wrdata frontend.txt clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15
+
+* run statistics for tools/tolerance.tcl
+rusage all
 .endc
 
 .end

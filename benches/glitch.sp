@@ -17,7 +17,6 @@ MYSCAD glitch bench -- 127 to 128 and 63 to 64 with skewed bits
 .param skew_ns=5
 .param reset_periods=2
 .param data_high_ns={2+max(skew_ns,0)} data_low_ns={2+max(-skew_ns,0)}
-.options reltol=4e-4 klu
 
 VAVDD  avdd   0  {vdd}
 VDVDD  dvdd   0  {dvdd}
@@ -43,5 +42,6 @@ let d6 = v(d6)
 let d7 = v(d7)
 let iout = i(vsense)
 wrdata glitch.txt clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 iout
+rusage all
 .endc
 .end

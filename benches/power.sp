@@ -14,7 +14,6 @@ MYSCAD power bench -- random codes at 20 MS/s
 .include "../spice/dac.spice"
 
 .param reset_periods=2 data_high_ns=2 data_low_ns=2
-.options reltol=4e-4 klu
 
 VAVDD  avdd   0  {vdd}
 VDVDD  dvdd   0  {dvdd}
@@ -45,5 +44,6 @@ let dvdd = v(dvdd)
 let i_avdd = -i(vavdd)
 let i_dvdd = -i(vdvdd)
 wrdata power.txt clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 iout avdd dvdd i_avdd i_dvdd
+rusage all
 .endc
 .end

@@ -15,7 +15,6 @@ MYSCAD ramp bench -- one eighth of a ramp through every code
 
 .param ramp_start=0
 .param reset_periods=2 data_high_ns=2 data_low_ns=2
-.options reltol=4e-4 klu
 
 VAVDD  avdd   0  {vdd}
 VDVDD  dvdd   0  {dvdd}
@@ -41,5 +40,6 @@ let d6 = v(d6)
 let d7 = v(d7)
 let iout = i(vsense)
 wrdata ramp.txt clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 iout
+rusage all
 .endc
 .end

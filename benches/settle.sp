@@ -14,7 +14,6 @@ MYSCAD settle bench -- code 0 to 255 and back
 .include "../spice/dac.spice"
 
 .param reset_periods=2 data_high_ns=2 data_low_ns=2
-.options reltol=4e-4 klu
 
 VAVDD  avdd   0  {vdd}
 VDVDD  dvdd   0  {dvdd}
@@ -23,7 +22,9 @@ VDVDD  dvdd   0  {dvdd}
 .include "stimulus/settle.inc"
 
 .save v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vsense)
-.save v(xdac.vbn) v(xdac.vbc) v(xdac.xarray.xt33.xr3.xu2.source)
+* The extracted tile names its inner nets flat (xr3_node2 for xr3.node2), so
+* this probe reads the drawn tile and fails on the schematic.
+.save v(xdac.vbn) v(xdac.vbc) v(xdac.xarray.xt33.xr3_xu2_source)
 
 .control
 set wr_singlescale
@@ -33,7 +34,7 @@ tran 1n 425n
 * bias and far-cell source during the rising step
 meas tran vbn_least min v(xdac.vbn) from=125n to=275n > /dev/null
 meas tran vbc_least min v(xdac.vbc) from=125n to=275n > /dev/null
-meas tran far_source_least min v(xdac.xarray.xt33.xr3.xu2.source) from=125n to=275n > /dev/null
+meas tran far_source_least min v(xdac.xarray.xt33.xr3_xu2_source) from=125n to=275n > /dev/null
 echo "vbn_least_v = $&vbn_least"
 echo "vbc_least_v = $&vbc_least"
 echo "far_source_least_v = $&far_source_least"
@@ -50,5 +51,6 @@ let d6 = v(d6)
 let d7 = v(d7)
 let iout = i(vsense)
 wrdata settle.txt clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 iout
+rusage all
 .endc
 .end

@@ -14,7 +14,6 @@ MYSCAD string bench -- worst string path, code 0 to 255
 .include "../spice/dac.spice"
 
 .param reset_periods=2 data_high_ns=2 data_low_ns=2
-.options reltol=4e-4 klu
 
 VAVDD  avdd   0  {vdd}
 VDVDD  dvdd   0  {dvdd}
@@ -24,7 +23,9 @@ VDVDD  dvdd   0  {dvdd}
 
 * the row select leaves the frontend, the side chain flips row 15's left end
 * and the low level runs through 15 row switches to cell 254 (row 15, column 14)
-.save v(xdac.row15) v(xdac.l15) v(xdac.xarray.xt33.xr3.node2)
+* The extracted tile names its inner nets flat (xr3_node2 for xr3.node2), so
+* this probe reads the drawn tile and fails on the schematic.
+.save v(xdac.row15) v(xdac.l15) v(xdac.xarray.xt33.xr3_node2)
 
 .save v(dvdd)
 
@@ -33,10 +34,11 @@ tran 1n 175n
 let half  = 0.5 * v(dvdd)[0]
 let tenth = 0.1 * v(dvdd)[0]
 meas tran side_s trig v(xdac.row15) val=$&half rise=1 targ v(xdac.l15) val=$&half fall=1 > /dev/null
-meas tran path_s trig v(xdac.row15) val=$&half rise=1 targ v(xdac.xarray.xt33.xr3.node2) val=$&tenth fall=1 > /dev/null
+meas tran path_s trig v(xdac.row15) val=$&half rise=1 targ v(xdac.xarray.xt33.xr3_node2) val=$&tenth fall=1 > /dev/null
 let side = side_s * 1e9
 let path = path_s * 1e9
 echo "side_50_ns = $&side"
 echo "path_90_ns = $&path"
+rusage all
 .endc
 .end

@@ -16,7 +16,6 @@ MYSCAD supply bench -- full scale at AVDD 1.62 V and 1.98 V
 * AVDD moves from 1.62 V to 1.98 V in the low phase of period 6, whatever the
 * corner's own AVDD
 .param reset_periods=2 data_high_ns=2 data_low_ns=2
-.options reltol=4e-4 klu
 
 VAVDD  avdd   0  PWL(0 1.62 300n 1.62 305n 1.98)
 VDVDD  dvdd   0  {dvdd}
@@ -44,5 +43,6 @@ let d7 = v(d7)
 let iout = i(vsense)
 let avdd = v(avdd)
 wrdata supply.txt clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 iout avdd
+rusage all
 .endc
 .end

@@ -21,12 +21,14 @@ run holds about 3.1 GB, so the sign-off is run with six jobs on the 8-core,
 ------------
 
 Each deck's reltol was found at tt by halving it from 8e-4 until its figures
-moved by less than 0.05 LSB. The runs were made with ``tools/tolerance.tcl``
-(``make tolerance`` runs the same matrix), standalone from the kit's ``tt``
-library section; the 1e-4 column is the earlier sign-off run at reltol 1e-4
-named in section 4, which read the same decks through the sign-off's own model
-set-up. The table
-gives each figure at each tolerance.
+moved by less than 0.05 LSB. These runs were made on the schematic tile by an
+earlier form of ``tools/tolerance.tcl``, which ran each deck standalone from
+the kit's ``tt`` library section; the 1e-4 column is the earlier sign-off run
+at reltol 1e-4 named in section 4, which read the same decks through the
+sign-off's own model set-up. ``make tolerance`` now runs the same matrix
+through ``signoff sim``, with a configuration typed into build/ that differs
+from ``signoff/myscad.toml`` only in its reltol; it was not run again in full.
+The table gives each figure at each tolerance.
 
 .. list-table::
    :header-rows: 1

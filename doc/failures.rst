@@ -55,5 +55,79 @@ The project's standalone runs of the block benches and the first cost run at
 slow replaced each deck's supply line with the corner's supplies and
 temperature, then removed every temperature line, the new one included, so
 the slow and fast block figures of that run were taken at 27 C. The old
-temperature lines are now removed first, and a deck without exactly one
-library and one supply line is refused.
+temperature lines were then removed first. The project's own deck runner has
+since gone: every bench, the block benches and studies included, now runs
+through ``signoff sim``, which supplies the corner's models, passives,
+temperature and both supplies.
+
+6. Bias dead from zero supplies
+-------------------------------
+
+With AVDD, DVDD and IREF ramped together from zero, the landed bias stayed in
+its zero-current state at every corner and for both ramps: the startup bench
+(``signoff sim signoff/myscad.toml startup``, 255 unit stacks as load) read
+the full-scale current 10 us after the ramp as 0.5 to 350 nA. The table gives
+that run on the landed bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ramp
+     - Error (LSB)
+     - VBC at the end (V)
+     - VBN at the end (V)
+   * - tt
+     - 1 us, 100 us
+     - 254.88, 254.88
+     - 0.018, 0.019
+     - 0.894, 0.975
+   * - slow
+     - 1 us, 100 us
+     - 254.68, 254.68
+     - 0.013, 0.013
+     - 0.466, 0.467
+   * - fast
+     - 1 us, 100 us
+     - 255.50, 255.41
+     - 0.053, 0.256
+     - 1.49, 1.73
+
+VBC gates the cascodes of the input branch and of the copies that feed the
+PMOS mirror, and VBC is made from that mirror's current, so zero current is a
+stable state. Every earlier bench started from an operating point, which finds
+the live state. The bias now has a start-up follower (``XSTART``, a low-Vt
+NMOS from AVDD to VBC gated by IREF): while the loop is dead the IREF pin
+rises towards AVDD and the follower lifts VBC until the loop carries the
+current, and in the live state its gate sits more than 1 V below threshold.
+The startup bench's ideal 80 uA source drove the pin of the dead bias to
+about 95 V, where the transient stopped, so the bench gives the reference the
+compliance of a PMOS source (full current up to 0.2 V below AVDD).
+
+7. Unit matching above its budget
+---------------------------------
+
+The first units bench (``signoff sim signoff/myscad.toml units --schematic
+--samples 3 --seed 1``) read sigma(I)/I of the 255 units at 2.04 to 2.21% at
+tt, 2.21 to 2.40% at slow and 1.91 to 2.07% at fast, against the plan's
+budget of 2%; the INL that those currents gave reached 0.33 LSB. The plan had
+sized M_CS at 2 um2 from the threshold term alone, at 0.25 V of overdrive; at
+the slow corner the overdrive is lower and the current factor's own mismatch
+adds to it. M_CS is now w=1.5 l=3 (4.5 um2), in the unit cell, the bias
+stacks, the dummies and the drawn tile. The aspect of 1/2 keeps the overdrive,
+VBN and the headroom where they were. The same bench then read 1.17 to 1.50%
+and an INL of 0.21 LSB at most (MYSCAD corners and mismatch, section 1).
+
+8. Operating point of the code sweep
+------------------------------------
+
+The first units bench swept the code through a DC sweep of 256 points, with
+behavioural sources setting the row ends and column lines from the code. With
+``floor()`` in the sources, or with the sources straight on the lines, the
+operating point search failed and ngspice fell back on a transient operating
+point from zero supplies, which found the bias's zero-current state. With
+comparisons and 50 ohm drivers it converged, but every code needed gmin
+stepping, about 5 s a point and 20 minutes a run. The bench now holds code
+255 and reads each cell's cascode current at one operating point, 17 s a run.
+The DC code drive (``benches/stimulus/static_code.inc``) is kept for static
+codes.

@@ -12,7 +12,7 @@
 .subckt bias_stack DRAIN VBC GATE SWITCH VSS
 XCAS  DRAIN   VBC     cascode VSS  sky130_fd_pr__nfet_01v8  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit M_CAS
 XSW   cascode SWITCH  source  VSS  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit M_SW
-XCS   source  GATE    VSS     VSS  sky130_fd_pr__nfet_01v8  w=1  l=2     ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit M_CS
+XCS   source  GATE    VSS     VSS  sky130_fd_pr__nfet_01v8  w=1.5  l=3   ad=0.435 as=0.435 pd=3.58  ps=3.58  $ unit M_CS
 .ends bias_stack
 
 .subckt bias_group DRAIN VBC GATE SWITCH VSS
@@ -80,7 +80,7 @@ XDIODE15  VBN  VBC  VBN  AVDD  VSS  bias_group
 * ------------------------------------------------------------------------------
 * PMOS cascode bias
 * ------------------------------------------------------------------------------
-XSINK              VBPC             IREF  VSS              VSS  sky130_fd_pr__nfet_01v8      w=5    l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 5 unit widths, about 20 uA
+XSINK              VBPC             IREF  VSS              VSS  sky130_fd_pr__nfet_01v8      w=7.5  l=3    ad=2.175  as=2.175  pd=15.58  ps=15.58  $ 5 unit widths, about 20 uA
 XP_WEAK            VBPC             VBPC  AVDD             AVDD sky130_fd_pr__pfet_01v8_lvt  w=2    l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ weak diode, VBPC near AVDD - 1 V
 
 * ------------------------------------------------------------------------------
@@ -93,7 +93,7 @@ XP_WEAK            VBPC             VBPC  AVDD             AVDD sky130_fd_pr__pf
 XSHIELD_LOW        VBPL             VBC   low_drain        VSS  sky130_fd_pr__nfet_01v8_lvt  w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ low-Vt, takes the AVDD swing of VBPL
 XCAS_LOW           low_drain        VBC   low_c            VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 2 unit widths
 XSW_LOW            low_c            AVDD  low_s            VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 2 unit widths
-XCS_LOW            low_s            IREF  VSS              VSS  sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 2 unit widths, 8 uA
+XCS_LOW            low_s            IREF  VSS              VSS  sky130_fd_pr__nfet_01v8      w=3    l=3    ad=0.87   as=0.87   pd=6.58   ps=6.58   $ 2 unit widths, 8 uA
 XP_LOW_REFERENCE   p_low_reference  VBPL  AVDD             AVDD sky130_fd_pr__pfet_01v8_lvt  w=60   l=1    ad=17.4   as=17.4   pd=120.58 ps=120.58 $ low density, saturated near 0.1 V
 XPC_LOW_REFERENCE  VBPL             VBP   p_low_reference  AVDD sky130_fd_pr__pfet_01v8_lvt  w=60   l=1    ad=17.4   as=17.4   pd=120.58 ps=120.58 $ same as P_LOW_REFERENCE
 XP_LOW_OUTPUT      p_low_output     VBPL  AVDD             AVDD sky130_fd_pr__pfet_01v8_lvt  w=60   l=1    ad=17.4   as=17.4   pd=120.58 ps=120.58 $ copy of P_LOW_REFERENCE
@@ -103,6 +103,19 @@ XPC_LOW_OUTPUT     VBC              VBP   p_low_output     AVDD sky130_fd_pr__pf
 XCAS_LEVEL         VBC              VBC   level_c          VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ unit cascode density at 8 uA
 XSW_LEVEL          level_c          AVDD  level_s          VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ unit switch density at 8 uA
 XLEVEL             level_s          VBC   VSS              VSS  sky130_fd_pr__nfet_01v8      w=1    l=5    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ triode, sets c 0.17 V or more above vdsat
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* Zero current is a stable state: VBC gates the cascodes that carry the
+* current it is made from. The follower can only source into VBC, so it
+* never holds the bias off.
+* While the loop is dead, IREF rises to the reference's compliance near AVDD
+* at any ramp rate, and the follower holds VBC 0.4 to 0.6 V below it; on a
+* 100 us ramp the loop takes over by AVDD 1.23 V at ss, -20 C.
+* Live, IREF sits 0.40 to 0.46 V below VBC: the gate is 1.07 V or more below
+* threshold (ff, 85 C, 1.62 V the least), under 1 pA against VBC's 8 uA.
+XSTART             AVDD             IREF  VBC              VSS  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ low-Vt and 4 um wide for drive near 1.2 V at ss
 
 * ------------------------------------------------------------------------------
 * VBC reservoir

@@ -8,9 +8,10 @@
 * Current path
 * ------------------------------------------------------------------------------
 
-* 2 um2 of gate for 2% sigma(I)/I; 4 uA at about 0.25 V overdrive
+* 4.5 um2 of gate: 2 um2 gave sigma(I)/I of 2.0 to 2.4% at tt and slow; the
+* aspect of 1/2 keeps the overdrive near 0.25 V and VBN where it was
 XMCS   source VBN    VSS    VSS  sky130_fd_pr__nfet_01v8
-+ w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
++ w=1.5  l=3    ad=0.435 as=0.435 pd=3.58  ps=3.58
 
 * series switch below the cascode, in triode at a few mV when on
 XMSW   casc   enable source VSS  sky130_fd_pr__nfet_01v8

@@ -1,17 +1,19 @@
 # ------------------------------------------------------------------------------
 # blocks.tcl -- block benches of the design review, with their bounds
 # ------------------------------------------------------------------------------
-# Runs the project's own block benches standalone, several at once, and checks
-# each figure against the bound the design review sets. The corners use the
-# kit's library sections with typical passives.
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tools standalone.tcl]
-source [file join $root tools measure.tcl]
-
-set jobs   [expr {[info exists env(BLOCK_JOBS)] ? $env(BLOCK_JOBS) : 6}]
-set base   [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+set root    [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set config  signoff/myscad.toml
+set jobs    [expr {[info exists env(BLOCK_JOBS)] ? $env(BLOCK_JOBS) : 2}]
+set base    [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
     blocks.[pid]]
+set number  {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts stderr "blocks: BLOCK_JOBS must be a whole number of at least 1"
+    exit 1
+}
 
 # ------------------------------------------------------------------------------
 # Runs and bounds
@@ -29,108 +31,123 @@ set bounds {
     string      {slow}            path_90_ns         {<= 18}
 }
 
-set measured {
-    frontend    {onehot frontend.txt}
-    feedthrough {feedthrough feedthrough.txt}
-}
-
+# The whole-DAC runs go first, as they take longest.
 set runs {}
-foreach {bench corners figure bound} $bounds {
-    foreach corner $corners {
-        if {[lsearch -exact $runs [list $bench $corner]] < 0} {
-            lappend runs [list $bench $corner]
+foreach bench {feedthrough string frontend bias} {
+    foreach {name corners figure bound} $bounds {
+        if {$name ne $bench} continue
+        foreach corner $corners {
+            if {[lsearch -exact $runs [list $bench $corner]] < 0} {
+                lappend runs [list $bench $corner]
+            }
         }
     }
 }
 
 # ------------------------------------------------------------------------------
-# Run, several at a time
+# Runs through signoff sim, a few at a time
 # ------------------------------------------------------------------------------
 
-proc launch {bench corner} {
-    global base
-    set folder [file join $base ${bench}_$corner]
-    standalone::prepare $bench $corner $folder
-    set script "[standalone::command $bench $folder]; echo \$?"
-    set channel [open |[list sh -c $script] r]
+proc launch {run} {
+    global config base output
+    lassign $run bench corner
+    set folder  [file join $base ${bench}_$corner]
+    set channel [open |[list signoff sim $config $bench --corner $corner --out $folder 2>@1] r]
     fconfigure $channel -blocking 0
-    return $channel
+    set output($run) ""
+    fileevent $channel readable [list collect $channel $run]
+}
+
+proc collect {channel run} {
+    global output status running
+    append output($run) [read $channel]
+    if {![eof $channel]} return
+
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status($run) [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
+    } else {
+        set status($run) 0
+    }
+    incr running -1
+    set ::done 1
 }
 
 set pending $runs
-set running {}
-array set status {}
-while {[llength $pending] || [llength $running]} {
-    while {[llength $running] < $jobs && [llength $pending]} {
-        set run [lindex $pending 0]
+set running 0
+while {[llength $pending] || $running > 0} {
+    while {$running < $jobs && [llength $pending]} {
+        launch [lindex $pending 0]
         set pending [lrange $pending 1 end]
-        lappend running [list [launch {*}$run] $run]
+        incr running
     }
-    set still {}
-    foreach entry $running {
-        lassign $entry channel run
-        if {[gets $channel line] >= 0} {
-            set status($run) $line
-            close $channel
-        } elseif {[eof $channel]} {
-            set status($run) eof
-            catch {close $channel}
-        } else {
-            lappend still $entry
-        }
-    }
-    set running $still
-    after 2000
+    vwait done
 }
 
 # ------------------------------------------------------------------------------
-# Figures and checks
+# Figures
+# ------------------------------------------------------------------------------
+# signoff sim prints "BENCH CORNER: name=value, name=value" for each run.
+
+proc figures {bench corner text} {
+    global number
+    set found {}
+    foreach line [split $text \n] {
+        if {![string match "$bench $corner: *" $line]} continue
+        if {[llength $found]} {
+            error "more than one line of figures"
+        }
+        set items [split [string range $line [string length "$bench $corner: "] end] ,]
+        foreach item $items {
+            set item [string trim $item]
+            if {![regexp "^(\[A-Za-z_\]\[A-Za-z_0-9\]*)=($number)\$" $item -> name value]} {
+                error "cannot read '$item' in: $line"
+            }
+            lappend found $name $value
+        }
+    }
+    if {![llength $found]} {
+        error "no line of figures"
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------------------
+# Checks
 # ------------------------------------------------------------------------------
 
+set passes   0
 set failures 0
 foreach run $runs {
     lassign $run bench corner
-    set folder [file join $base ${bench}_$corner]
-    set figures {}
+    set first [lindex [split [string trim $output($run)] \n] 0]
     if {$status($run) ne "0"} {
-        puts "FAIL  $bench $corner: ngspice ended with $status($run)"
+        puts "FAIL  $bench $corner: signoff sim ended with $status($run): $first"
         incr failures
         continue
     }
-    if {[catch {standalone::log $folder} text]} {
-        puts "FAIL  $bench $corner: $text"
+    if {[catch {figures $bench $corner $output($run)} values]} {
+        puts "FAIL  $bench $corner: $values"
         incr failures
         continue
-    }
-    foreach line [split $text \n] {
-        if {[regexp {^([a-z_0-9]+) = ([-+0-9.eE]+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    if {[dict exists $measured $bench]} {
-        lassign [dict get $measured $bench] figure file
-        if {[catch {measure::$figure [file join $folder $file]} values]} {
-            puts "FAIL  $bench $corner: $values"
-            incr failures
-            continue
-        }
-        set figures [dict merge $figures $values]
     }
     foreach {name corners figure bound} $bounds {
         if {$name ne $bench || [lsearch -exact $corners $corner] < 0} continue
-        if {![dict exists $figures $figure]} {
+        if {![dict exists $values $figure]} {
             puts "FAIL  $bench $corner: no figure $figure"
             incr failures
             continue
         }
-        set value [dict get $figures $figure]
+        set value [scan [dict get $values $figure] %g]
         lassign $bound relation limit
         set verdict [expr {[expr "$value $relation $limit"] ? "pass" : "FAIL"}]
-        if {$verdict eq "FAIL"} { incr failures }
+        if {$verdict eq "FAIL"} { incr failures } else { incr passes }
         puts [format "%-5s %-12s %-5s %-16s %12.6g  (%s %s)" \
             $verdict $bench $corner $figure $value $relation $limit]
     }
 }
 
 if {$failures == 0} { file delete -force $base }
+puts "blocks: $passes passed, $failures failed"
 exit [expr {$failures > 0}]

@@ -1,31 +1,36 @@
 # ------------------------------------------------------------------------------
 # dsr_quiet.tcl -- dsr deck with a 0 V sine reads no ripple
 # ------------------------------------------------------------------------------
-# Runs benches/dsr.sp at the typical corner with the DVDD sine set to 0 V and
-# fails unless the ripple reads 0.05 LSB or less: what is left is the
-# simulator's own noise floor at the deck's tolerance.
+# What is left with the sine at 0 V is the simulator's own noise floor at the
+# deck's tolerance; more than 0.05 LSB fails.
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tools standalone.tcl]
-source [file join $root tools measure.tcl]
-
+set root   [file normalize [file join [file dirname [info script]] ..]]
 set limit  0.05
 set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
     dsr_quiet.[pid]]
+set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+cd $root
 
 if {[catch {
-    standalone::prepare dsr tt $folder {{^\.param ripple_amplitude=.*$} {.param ripple_amplitude=0}}
-    standalone::run dsr $folder
-    set figures [measure::dsr [file join $folder dsr.txt] 20]
-} message]} {
-    puts stderr "dsr_quiet: $message"
+    exec signoff sim signoff/myscad.toml dsr --corner tt --at ripple_amplitude=0 \
+        --out $folder 2>@1
+} output]} {
+    puts stderr "dsr_quiet: signoff sim failed: $output"
     exit 1
 }
 
-set ripple [dict get $figures ripple_lsb]
+# one line "dsr tt ripple_amplitude=0.0: name=value, ..."
+set lines [lsearch -all -inline -regexp [split $output \n] {^dsr tt ripple_amplitude=[^:]*: }]
+if {[llength $lines] != 1
+        || ![regexp "(?:: |, )ripple_lsb=($number)(?:,|\$)" [lindex $lines 0] -> ripple]} {
+    puts stderr "dsr_quiet: no ripple_lsb figure in: $output"
+    exit 1
+}
+
+set ripple [scan $ripple %g]
 puts "dsr with a 0 V sine at tt: ripple_lsb = $ripple (limit $limit)"
-file delete -force $folder
 if {!($ripple <= $limit)} {
     puts stderr "dsr_quiet: $ripple LSB exceeds $limit LSB"
     exit 1
 }
+file delete -force $folder

@@ -19,7 +19,7 @@ proc measure::fail {message} {
 # Waveform file
 # ------------------------------------------------------------------------------
 
-proc measure::load {path names} {
+proc measure::load {path names {scale time}} {
     variable number_pattern
 
     if {![file isfile $path]} {
@@ -40,8 +40,8 @@ proc measure::load {path names} {
         fail "$path is empty"
     }
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $header 0] ne "time"} {
-        fail "$path: the first vector is not time"
+    if {[lindex $header 0] ne $scale} {
+        fail "$path: the first vector is not $scale"
     }
     if {[llength [lsort -unique $header]] != [llength $header]} {
         fail "$path: a vector name appears twice"
@@ -66,7 +66,7 @@ proc measure::load {path names} {
     # columns by name
     # Read numbers with scan, since expr takes a leading zero as octal.
     set wave [dict create]
-    foreach name [linsert $names 0 time] {
+    foreach name [linsert $names 0 $scale] {
         set index [lsearch -exact $header $name]
         if {$index < 0} {
             fail "$path: missing column $name"
@@ -75,9 +75,9 @@ proc measure::load {path names} {
     }
 
     set previous -Inf
-    foreach t [dict get $wave time] {
+    foreach t [dict get $wave $scale] {
         if {$t < $previous} {
-            fail "$path: time runs backwards at $t s"
+            fail "$path: $scale runs backwards at $t"
         }
         set previous $t
     }
@@ -592,13 +592,82 @@ proc measure::feedthrough {path} {
 }
 
 # ------------------------------------------------------------------------------
+# Unit currents
+# ------------------------------------------------------------------------------
+# The file lists the output current of cells 0 to 254 in raster order, each
+# read with every unit on. Code n turns cells 0 to n - 1 on, so the endpoint
+# line runs from no current at code 0 to the sum of all units at code 255.
+
+proc measure::units {path} {
+    set table    [load $path {current} cell]
+    set cells    [dict get $table cell]
+    set units    [dict get $table current]
+
+    if {[llength $cells] != 255} {
+        fail "$path: [llength $cells] cells, not 255"
+    }
+    set expected 0
+    foreach cell $cells {
+        if {abs($cell - $expected) > 1e-6} {
+            fail "$path: cell $cell where $expected was expected"
+        }
+        incr expected
+    }
+
+    set full_scale 0.0
+    foreach cell $cells unit $units {
+        if {!($unit > 0)} {
+            fail "$path: cell [expr {round($cell)}] carries no current into the output"
+        }
+        set full_scale [expr {$full_scale + $unit}]
+    }
+    set lsb [expr {$full_scale / 255.0}]
+
+    # spread and DNL
+    set sum_squares 0.0
+    set worst       0.0
+    set worst_unit  0
+    set dnl         0.0
+    set index       0
+    foreach unit $units {
+        set deviation [expr {$unit - $lsb}]
+        set sum_squares [expr {$sum_squares + $deviation * $deviation}]
+        if {abs($deviation) > abs($worst)} {
+            set worst      $deviation
+            set worst_unit $index
+        }
+        set dnl [expr {max($dnl, abs($deviation / $lsb))}]
+        incr index
+    }
+    set sigma [expr {sqrt($sum_squares / 254.0)}]
+
+    # endpoint INL at codes 1 to 254
+    set inl     0.0
+    set current 0.0
+    set code    0
+    foreach unit [lrange $units 0 end-1] {
+        set current [expr {$current + $unit}]
+        incr code
+        set inl [expr {max($inl, abs($current / $lsb - $code))}]
+    }
+
+    return [list \
+        unit_ua        [expr {$lsb * 1e6}] \
+        sigma_pct      [expr {100.0 * $sigma / $lsb}] \
+        worst_pct      [expr {100.0 * $worst / $lsb}] \
+        worst_unit     $worst_unit \
+        dnl_lsb        $dnl \
+        inl_lsb        $inl]
+}
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 proc measure::figure {name path args} {
     set arity [dict create \
         function 0 settle 0 glitch 0 ramp 0 dsr 1 \
-        supply 0 power 0 onehot 0 feedthrough 0]
+        supply 0 power 0 onehot 0 feedthrough 0 units 0]
     if {![dict exists $arity $name]} {
         fail "unknown figure $name"
     }
