@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := spice/array.spice spice/frontend.spice benches/units.sp \
              $(wildcard benches/stimulus/*.inc)
 
-.PHONY: all build function check tests signoff tolerance cost clean
+.PHONY: all build function check tests signoff tolerance cost crossings clean
 
 all: function
 
@@ -107,6 +107,23 @@ cost:
 	@mkdir -p $(STUDY)
 	@printf "settle tt 4e-4\nsettle slow 4e-4\n" | xargs -P 2 -L 1 $(STUDY_RUN); \
 	 status=$$?; cat $(STUDY)/settle_*.out; exit $$status
+
+# Crossings: each block's shortest bench at the crossings of the supply,
+# temperature and passive ranges. The units bench reads the schematic's
+# cascodes by name; the others run on the extracted tile.
+
+CROSSINGS := ss_hot ff_low_hot ss_avdd_low ss_dvdd_low ff_avdd_low ff_dvdd_low \
+             ss_passives_low ff_passives_high
+CROSSED   := frontend string feedthrough bias startup units
+CROSS_RUN := sh -c 'flag=; [ $$0 = units ] && flag=--schematic; \
+             $(SIGNOFF) sim studies/crossings.toml $$0 --corner $$1 $$flag \
+             --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; \
+             status=$$?; tail -n 3 build/crossings/$$0_$$1.log; exit $$status'
+
+crossings: layout
+	@mkdir -p build/crossings
+	@for bench in $(CROSSED); do for corner in $(CROSSINGS); do \
+	     echo $$bench $$corner; done; done | xargs -P $(JOBS) -L 1 $(CROSS_RUN)
 
 clean:
 	rm -rf build

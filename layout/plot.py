@@ -17,12 +17,13 @@ picture = os.path.join(root, "doc", "tile_layout.png")
 # ------------------------------------------------------------------------------
 # Drawn layers only
 # ------------------------------------------------------------------------------
-# Wells, diffusion, poly, contacts and metal 1 to 4 in GDS layer/datatype;
+# Wells, diffusion, poly, contacts and metal 1 to 5 in GDS layer/datatype;
 # the implant and marker layers that Magic writes would hide the devices.
 
 shown = {
     (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44),
     (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20),
+    (71, 44), (72, 20),
 }
 
 for path in (gds, colours):
