@@ -64,16 +64,17 @@ function: build
 
 check: build tests signoff
 
-# Every test runs, even after one fails. The block benches run BLOCK_JOBS
-# (default 2) at a time and the dsr deck after them.
+# Every test runs, even after one fails. The dsr deck runs beside the block
+# benches, four at a time: five whole-DAC runs at most, about 16 GB.
 tests:
 	@status=0; \
 	$(TCLSH) tests/measure.test || status=1; \
 	$(TCLSH) tests/units.test || status=1; \
 	$(TCLSH) tests/tile_units.test || status=1; \
 	$(TCLSH) tests/cases/frontend_edges.tcl || status=1; \
-	$(TCLSH) tests/blocks.tcl || status=1; \
-	$(TCLSH) tests/dsr_quiet.tcl || status=1; \
+	$(TCLSH) tests/dsr_quiet.tcl & quiet=$$!; \
+	BLOCK_JOBS=4 $(TCLSH) tests/blocks.tcl || status=1; \
+	wait $$quiet || status=1; \
 	exit $$status
 
 signoff:

@@ -10,7 +10,9 @@ MYSCAD design review
 -----------
 
 The plan was reviewed before any circuit was drawn, by reviewers who worked
-concrete failing cases through it. Each finding below names the case that
+concrete failing cases through it. R8 comes from the start-up run of the
+landed bias, and R9 to R13 from reading the drawn tile's floorplan and from
+the extracted runs that each row names. Each finding below names the case that
 fails, its severity, the fix built into the blocks and the run that covers it.
 Bench names are those of ``signoff/myscad.toml``; a run named "own" has no
 locked row and prints its figures beside the sign-off rows.
@@ -82,3 +84,71 @@ locked row and prints its figures beside the sign-off rows.
      - R2's store inverter removes the strobe-off kick; the settle bench counts
        every exit from the band, strobe edges included.
      - Bench ``settle`` (``up_ns`` with ``vbn_least_v`` beside it).
+   * - R8
+     - AVDD, DVDD and IREF ramped from zero: VBC gates the cascodes that
+       carry the current from which VBC is made, so the bias stays in its
+       zero-current state (full scale 0.5 to 350 nA 10 us after the ramp at
+       every corner).
+     - Fails bias_startup; a dead converter at power-up.
+     - A start-up follower from AVDD to VBC gated by IREF, which rises
+       towards AVDD only while the loop is dead; live, its gate is more than
+       1 V below threshold.
+     - Bench ``startup`` (row bias_startup, both ramps at every corner).
+   * - R9
+     - The first drawn tile coupled IOUT to STB and STBB by 0.49 and
+       0.57 fF per tile and to each column line by about 0.3 fF, all on
+       adjacent metal layers: 10 fF over 16 tiles puts about 18 fC on the
+       output pad at every strobe edge. The feedthrough bench read 3.5 and
+       4.1 LSB at slow and fast on that extraction.
+     - Fails both glitch rows and both settling rows.
+     - IOUT runs only in metal5 over a metal4 VSS plate; VBN and VBC sit in
+       slots of a metal3 VSS band; the strobe and string lines run in
+       metal3 between VSS guards. Per tile IOUT now couples 0.003 fF or less
+       to every strobe, column and string line.
+     - Bench ``feedthrough`` (own, 0.2 LSB at slow and fast, 0.028 and
+       0.034 LSB on the extracted tile); the couplings are read from the
+       netlist of ``signoff extract signoff/tile.toml tile``; then
+       ``glitch`` and ``settle``.
+   * - R10
+     - At code 255 the next code's data change flips all 256 string nodes
+       while the strobe is off. On the first drawn tile each node coupled
+       0.035 fF to VBN and 0.1 fF to its cell's source node, which moved the
+       output by 1.5 to 2.6 uA for 20 ns before the next edge; the settle
+       bench's last exit came 136 ns after the rising step.
+     - Fails settling_rise.
+     - The string runs in metal3 with VSS shields beside its riser: 0.007 fF
+       to VBN and none to the cell nodes per node.
+     - Bench ``settle`` (34.5 ns at slow and 34.9 ns at tt on the extracted
+       tile, against 40 ns).
+   * - R11
+     - Every M_CS conducts 4 uA whatever the code, so 1.02 mA flows in the
+       VSS straps at every code and the drop along the array is static. With
+       the first tile's metal3 VSS spines (about 0.55 ohm a tile height) a
+       tile column fed from one end rises by about 0.35 mV at its far end:
+       a 0.28% current gradient along the raster order and about 0.09 LSB of
+       INL. The capacitance-only extraction never simulates it.
+     - Eats INL margin (budget 0.5% gradient).
+     - The metal4 VSS plate over the whole tile is about 0.03 ohm a tile
+       height, so the same column rises by about 20 uV (0.015%, under
+       0.01 LSB). VBN carries no DC current and has no static drop.
+     - Estimate from the kit's sheet resistances (metal3 and metal4
+       0.047 ohm per square) and the unit currents, not simulated; the
+       tile's own row tile_unit_spread (0.003%) covers one tile.
+   * - R12
+     - The drawn tile joins VBN and VBC to its neighbours only along their
+       vertical spines, so the four tile columns of the array meet only at
+       the array's edge; the netlist of the array ties all 16 tiles to one
+       VBN and one VBC.
+     - A bias line open in the drawn array unless its edge strap is drawn.
+     - The array's edge strap ties the columns; the array is not drawn yet.
+     - None yet; the array layout is not built.
+   * - R13
+     - The shielded tile carries 127 and 111 fF of STB and STBB wiring per
+       tile, about 2 pF a line with the array's estimated runs, where the
+       frontend's strobe output stage was sized for 0.72 pF; the VBN dip from
+       the keeper swing grew with M_CS's width. The rising step settles in
+       34.5 ns at slow against 13.9 ns on the first schematic.
+     - Leaves 5 ns of the 40 ns settling limit; misses the 20 ns stretch.
+     - None yet: a stronger strobe stage or a stiffer VBN are the known
+       remedies.
+     - Bench ``settle`` with ``vbn_least_v`` beside ``up_ns``.

@@ -131,3 +131,24 @@ stepping, about 5 s a point and 20 minutes a run. The bench now holds code
 255 and reads each cell's cascode current at one operating point, 17 s a run.
 The DC code drive (``benches/stimulus/static_code.inc``) is kept for static
 codes.
+
+9. Probes lost in the extracted tile
+------------------------------------
+
+With the tile's layout key set, the string and settle benches stopped with
+"no such vector" on ``v(xdac.xarray.xt33.xr3.node2)``: the extracted tile is
+flat and names that net ``xr3_node2``, and the sign-off mapped no
+schematic-style probe through the nested array and top. The two benches now
+probe the extracted names, so they read the drawn tile and fail on
+``--schematic``.
+
+10. Strobe and string coupling on the first drawn tile
+------------------------------------------------------
+
+On the first extraction the strobe feedthrough read 3.5 and 4.1 LSB at slow
+and fast, and the settle bench's last exit came 130 ns after each step. IOUT
+faced the strobe and column lines on adjacent metal layers, and the string
+nodes coupled into VBN and the cells' source nodes. IOUT now runs in metal5
+over a metal4 VSS plate and the other lines run between VSS guards; the
+feedthrough reads 0.028 and 0.034 LSB and the rising step settles in 34.5 ns
+at slow (MYSCAD design review, R9 and R10).
