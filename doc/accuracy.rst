@@ -152,6 +152,43 @@ and the operating point about 15 s per run.
      - 593
      - 15.7
 
+The same cost was read again with the extracted tile in all 16 positions, from
+the ``rusage all`` statistics that every whole-DAC deck now prints, on runs of
+``signoff sim`` with up to five other runs sharing the machine. The table
+gives those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (extracted tile)
+     - reltol
+     - Time points per cycle
+     - Iterations per cycle
+     - Seconds per cycle
+   * - settle, tt
+     - 4e-4
+     - 153
+     - 658
+     - 12.8
+   * - settle, slow
+     - 4e-4
+     - 148
+     - 619
+     - 12.8
+   * - function, tt
+     - 4e-4
+     - 179
+     - 805
+     - 16.4
+   * - glitch (skew_ns 5), slow
+     - 4e-4
+     - 156
+     - 654
+     - 13.3
+
+The extracted tile adds capacitors but no nodes, and it cost no more per
+cycle than the schematic did; no bench was shortened or left out for it.
+
 4. Benches and CI time
 ----------------------
 

@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set here   [file dirname [file normalize [info script]]]
-set script [file join [file dirname $here] benches tile_units.tcl]
+set script [file join [file dirname $here] tools measure.tcl]
 set tclsh  [info nameofexecutable]
 source $script
 
@@ -60,7 +60,7 @@ proc rewrite {path script} {
 
 proc run {path} {
     set status 0
-    if {[catch {exec $::tclsh $::script $path 2>@1} output options]} {
+    if {[catch {exec $::tclsh $::script tile_units $path 2>@1} output options]} {
         lassign [dict get $options -errorcode] kind process status
         set output [lindex [split $output \n] 0]
     }
@@ -82,23 +82,23 @@ customMatch near near
 # ------------------------------------------------------------------------------
 
 test figures-1.1 {largest unit before the smallest, offset at code 0} -body {
-    tile_units::figures [sweep high_first 1e-6 [units 3 4.02e-6 11 3.98e-6]]
+    measure::tile_units [sweep high_first 1e-6 [units 3 4.02e-6 11 3.98e-6]]
 } -match near -result {unit_ua 4.0 spread_pct 1.0}
 
 test figures-1.2 {smallest unit before the largest} -body {
-    tile_units::figures [sweep low_first 1e-6 [units 3 3.98e-6 11 4.02e-6]]
+    measure::tile_units [sweep low_first 1e-6 [units 3 3.98e-6 11 4.02e-6]]
 } -match near -result {unit_ua 4.0 spread_pct 1.0}
 
 test figures-1.3 {a dead cell and a double one} -body {
-    tile_units::figures [sweep dead_double 0 [units 5 0 6 8e-6]]
+    measure::tile_units [sweep dead_double 0 [units 5 0 6 8e-6]]
 } -match near -result {unit_ua 4.0 spread_pct 200.0}
 
 test figures-1.4 {equal units give no spread} -body {
-    tile_units::figures [sweep equal 2e-6 [units]]
+    measure::tile_units [sweep equal 2e-6 [units]]
 } -match near -result {unit_ua 4.0 spread_pct 0.0}
 
 test figures-1.5 {falling totals refused} -body {
-    tile_units::figures [sweep falling 0 [lrepeat 16 -4e-6]]
+    measure::tile_units [sweep falling 0 [lrepeat 16 -4e-6]]
 } -returnCodes error -match glob -result {*zero or negative*}
 
 # ------------------------------------------------------------------------------
@@ -106,28 +106,34 @@ test figures-1.5 {falling totals refused} -body {
 # ------------------------------------------------------------------------------
 
 test input-1.1 {missing file} -body {
-    tile_units::figures [file join $folder absent.txt]
-} -returnCodes error -match glob -result {no sweep file*}
+    measure::tile_units [file join $folder absent.txt]
+} -returnCodes error -match glob -result {no waveform file*}
 
 test input-1.2 {missing column} -body {
-    tile_units::figures [sweep no_total 0 [units] "v-sweep code current"]
+    measure::tile_units [sweep no_total 0 [units] "v-sweep code current"]
 } -returnCodes error -match glob -result {*missing column total}
 
 test input-1.3 {garbled row} -body {
     set path [sweep garbled 0 [units]]
     rewrite $path {lreplace $lines 6 6 " 5.0 five 2.0e-05"}
-    tile_units::figures $path
-} -returnCodes error -match glob -result {*row 5 does not parse}
+    measure::tile_units $path
+} -returnCodes error -match glob -result {*line 7 does not parse}
 
 test input-1.4 {a code missing from the sweep} -body {
     set path [sweep short 0 [lrange [units] 0 14]]
-    tile_units::figures $path
+    measure::tile_units $path
 } -returnCodes error -match glob -result {*16 rows, not 17 codes}
 
-test input-1.5 {codes out of order} -body {
+test input-1.5 {sweep out of order} -body {
     set path [sweep swapped 0 [units]]
     rewrite $path {lreplace $lines 3 4 [lindex $lines 4] [lindex $lines 3]}
-    tile_units::figures $path
+    measure::tile_units $path
+} -returnCodes error -match glob -result {*v-sweep runs backwards at 2*}
+
+test input-1.6 {code column not the sweep's} -body {
+    set path [sweep shifted 0 [units]]
+    rewrite $path {lreplace $lines 3 3 " 2.0 3.0 8.0e-06"}
+    measure::tile_units $path
 } -returnCodes error -match glob -result {*row 2 holds code 3*}
 
 # ------------------------------------------------------------------------------
@@ -148,7 +154,9 @@ test command-1.1 {figures printed as name = number} -body {
 
 test command-1.2 {a failing input exits 1 and says why} -body {
     run [file join $folder absent.txt]
-} -result {1 {tile_units: no sweep file */absent.txt}} -match glob
+} -result {1 {measure: no waveform file */absent.txt}} -match glob
 
+set failed $::tcltest::numTests(Failed)
 file delete -force $folder
 cleanupTests
+exit [expr {$failed > 0}]

@@ -661,13 +661,48 @@ proc measure::units {path} {
 }
 
 # ------------------------------------------------------------------------------
+# Unit currents of one tile
+# ------------------------------------------------------------------------------
+# The tile bench sweeps codes 0 to 16 of one tile and writes the current into
+# IOUT as total. Code n + 1 turns on one cell more than code n, so each step of
+# the total is one unit current.
+
+proc measure::tile_units {path} {
+    set sweep  [load $path {code total} v-sweep]
+    set codes  [dict get $sweep code]
+    set totals [dict get $sweep total]
+
+    if {[llength $codes] != 17} {
+        fail "$path: [llength $codes] rows, not 17 codes"
+    }
+    set expected 0
+    foreach code $codes {
+        if {abs($code - $expected) > 1e-6} {
+            fail "$path: row $expected holds code $code"
+        }
+        incr expected
+    }
+
+    set units {}
+    foreach previous [lrange $totals 0 end-1] next [lrange $totals 1 end] {
+        lappend units [expr {$next - $previous}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$units] / double([llength $units])}]
+    if {$mean <= 0} {
+        fail "$path: the mean unit current is zero or negative"
+    }
+    set spread [expr {([tcl::mathfunc::max {*}$units] - [tcl::mathfunc::min {*}$units]) / $mean * 100}]
+    return [list unit_ua [expr {$mean * 1e6}] spread_pct $spread]
+}
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 proc measure::figure {name path args} {
     set arity [dict create \
         function 0 settle 0 glitch 0 ramp 0 dsr 1 \
-        supply 0 power 0 onehot 0 feedthrough 0 units 0]
+        supply 0 power 0 onehot 0 feedthrough 0 units 0 tile_units 0]
     if {![dict exists $arity $name]} {
         fail "unknown figure $name"
     }

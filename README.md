@@ -21,10 +21,22 @@ one LSB is 1 mV at the output.
 ```
 
 The blocks are hand-written SPICE subcircuits in `spice/`, one a file:
-`frontend`, `side_string`, `unit_cell`, `tile`, `bias` and the top `dac`.
-`spice/array.spice` (16 tiles with estimated wire loads) is typed by
-`tools/array.tcl`, and the data sources of the benches in `benches/stimulus/`
-by `tools/stimulus.tcl`; both outputs are committed beside their scripts.
+`side_string`, `unit_cell`, `tile`, `bias` and the top `dac`. Three netlists
+are typed by short scripts and committed beside them, each saying so in its
+header: `spice/frontend.spice` by `tools/frontend.tcl`, `spice/array.spice`
+(16 tiles with the estimated wire loads between them) by `tools/array.tcl`,
+and the units bench `benches/units.sp` by `tools/units.tcl`; the data sources
+in `benches/stimulus/` come from `tools/stimulus.tcl` and
+`tools/static_code.tcl`.
+
+The tile is drawn by `layout/tile.tcl` from the kit's device generators in
+Magic (`make layout`): 16 unit cells in one orientation with their string
+switches and a ring of 20 dummy sources, IOUT in metal5 over a metal4 VSS
+plate. It is 76.9 by 51.9 um, so the array of 16 tiles is about 0.064 mm2
+before its edge straps (reported, not bound). Its extracted netlist stands in
+all 16 tile positions of every whole-DAC bench.
+
+![tile layout](doc/tile_layout.png)
 
 ## 2. Results
 
@@ -83,12 +95,17 @@ make
 make check
 ```
 
-`make check` rebuilds the typed netlists and checks them against the
-committed ones, runs the project's own tests (`tests/measure.test` for the
-measurement script, `tests/dsr_quiet.tcl` for the dsr deck with a 0 V sine,
+`make check` draws the tile, rebuilds the typed netlists and checks them
+against the committed ones, runs the project's own tests (`tests/measure.test`
+and `tests/units.test` for the measurement script, `tests/tile_units.test` for
+the tile bench's script, `tests/cases/frontend_edges.tcl` for the frontend
+bench's edge search, `tests/dsr_quiet.tcl` for the dsr deck with a 0 V sine,
 `tests/blocks.tcl` for the block benches of the design review) and then
 `signoff run` on every configuration in `signoff/`. `.ci/run` installs
-what it uses and calls `make check`.
+what it uses and calls `make check`. Every bench, the block benches and the
+studies included, runs through `signoff sim` or `signoff run`. Outside CI,
+`make crossings`, `make tolerance`, `make cost` and `make tile-plot` run the
+studies recorded in `doc/`.
 
 ## 4. Required tools
 
@@ -98,6 +115,8 @@ The project needs, on the machine:
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
   failed stands in `signoff/pending`, with its reason.
 - ngspice 45 with the sky130A kit under `$PDK_ROOT`.
+- Magic, netgen and KLayout, which draw the tile and which the sign-off uses
+  for its DRC, LVS and extraction.
 - tclsh 8.6 with tcltest, make and git.
 
 ## 5. Files
@@ -105,8 +124,10 @@ The project needs, on the machine:
 | Folder | Contents |
 |---|---|
 | `spice/` | the blocks |
+| `layout/` | the tile's Magic script and its plot script |
 | `benches/` | ngspice decks, the fixture around the DAC and the typed data sources |
-| `tools/` | `measure.tcl` (figures from the decks' waveforms), the netlist typers, the standalone runner of the block benches and the tolerance study |
-| `tests/` | tests of the measurement script, the dsr deck and the block benches; inputs in `tests/cases/` |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `doc/` | design review, accuracy and cost, failure notes |
+| `tools/` | `measure.tcl` (figures from the decks' output), the netlist typers and the tolerance study |
+| `tests/` | tests of the measurement scripts, the frontend bench, the dsr deck and the block benches; inputs in `tests/cases/` |
+| `signoff/` | the configurations (`myscad.toml` for the converter, `tile.toml` for the drawn tile), the copy of the locked limits and the pending list |
+| `studies/` | the configuration of the crossings, kept out of the sign-off |
+| `doc/` | design review, accuracy and cost, corners and mismatch, failure notes, the tile's plot |
