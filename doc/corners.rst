@@ -304,17 +304,17 @@ gives the worst of the three samples beside the run without mismatch.
    * - digital_supply_rejection
      - dsr.ripple_lsb
      - 0.25 LSB
-     - DSR_SLOW
-     - DSR_SLOW_WORST
-     - DSR_FAST
-     - DSR_FAST_WORST
+     - 0.047
+     - 0.047
+     - 0.044
+     - 0.044
    * - analog_supply
      - supply.fullscale_shift_lsb
      - 0.5 LSB
-     - SUP_SLOW
-     - SUP_SLOW_WORST
-     - SUP_FAST
-     - SUP_FAST_WORST
+     - 0.068
+     - 0.072
+     - 0.107
+     - 0.110
 
 Mismatch moves the settling times by less than 0.6 ns and the glitch and
 supply figures by little, since a draw changes the unit currents but not the
