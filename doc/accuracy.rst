@@ -243,13 +243,25 @@ makes.
      - 259
      - 3
      - frontend alone, all 256 codes
+   * - startup
+     - ramp and 10 us
+     - 6
+     - bias and its load alone, ramp_us 1 and 100
+   * - tile_units
+     - operating points
+     - 3
+     - the extracted tile alone, each cell on through its own string
 
-The CI run of 2026-12-24 (``.ci/run`` on a clean clone with an empty HOME,
-six sign-off jobs, no other load) took 26 minutes in all: about 3.5 minutes
-for the project's own tests (the block benches and the dsr deck with a 0 V
-sine, six runs side by side) and 23 minutes (1,357 s) for the sign-off's 27
-runs. An earlier CI run of the same decks on the same day took 46 minutes, of
-which 2,231 s in the sign-off; the cause of the difference was not looked
-into. An earlier sign-off run at reltol 1e-4 with five jobs, sharing the
-machine with the tolerance study, took 75 minutes. CI prints its time at its
-end.
+The CI run of 2026-12-24 on the commit that brought the extracted tile into
+every whole-DAC bench (``.ci/run`` on a clean clone with an empty HOME, six
+sign-off jobs) took 63 minutes in all: 14 minutes for drawing the tile and the
+project's own tests, 48 minutes (2,901 s) for the converter's sign-off of 33
+runs, and one minute for the tile's sign-off. Logic compilation and an
+OpenROAD run shared the machine during part of it. That is inside the
+120-minute limit but twice the 30-minute aim. The ngspice logs of the run give
+the split: the eight ramp runs took 850 to 944 s each, 7,360 s of the 13,900
+core-seconds of the sign-off, and a whole-DAC cycle cost 26 to 29 s with six
+runs side by side against 13 to 16 s alone (section 3). An earlier run on the
+schematic tile took 26 minutes; the whole rise from it was not split between
+the tile, the new benches and the load of the machine. CI prints its time at
+its end.

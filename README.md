@@ -40,50 +40,59 @@ all 16 tile positions of every whole-DAC bench.
 
 ## 2. Results
 
-The figures below come from the whole DAC as schematic transistors (estimated
-wire loads, no extracted layout), in the CI run of 2026-12-24 (`.ci/run` on a
-clean clone, `signoff run signoff/myscad.toml`, every deck at reltol 4e-4),
-which ended `SIGNOFF OPEN` with all ten rows below met. Each row holds at
-every corner listed; the worst value is the one judged.
+The figures below come from the CI run of 2026-12-24 (`.ci/run` on a clean
+clone, `signoff run signoff/myscad.toml`), which ended `SIGNOFF OPEN` with
+every row below met. In every whole-DAC bench the tile is the extracted layout
+in all 16 positions, while the frontend, the side strings and the bias are
+schematic transistors with estimated wire loads; the source column says
+"extracted tile" for those rows. The start-up row simulates the bias alone,
+which is schematic. Each row holds at every corner listed, and the worst value
+is the one judged.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| function_tt, function | function.error_lsb | 1.0 LSB | 0.018 | 0.017 | 0.016 | schematic |
-| settling_rise | settle.up_ns | 40 ns | 13.9 | 13.9 | 14.0 | schematic |
-| settling_fall | settle.down_ns | 40 ns | 6.1 | 6.7 | 5.7 | schematic |
-| glitch_127_128 (skew_ns -5, 5) | glitch.band_127_128_lsb | 0.5 LSB | 0.072, 0.072 | 0.050, 0.050 | 0.088, 0.088 | schematic |
-| glitch_63_64 (skew_ns -5, 5) | glitch.band_63_64_lsb | 0.5 LSB | 0.036, 0.036 | 0.025, 0.025 | 0.045, 0.045 | schematic |
-| transfer (eight eighths) | ramp.min_step_lsb | 0 LSB or more | 0.9996 | | | schematic |
-| digital_supply_rejection | dsr.ripple_lsb | 0.25 LSB | 0.029 | 0.040 | 0.027 | schematic |
-| analog_supply | supply.fullscale_shift_lsb | 0.5 LSB | 0.085 | 0.063 | 0.121 | schematic |
-| power | power.total_mw | 5 mW | 2.86 | | | schematic |
-| settling_rise_stretch | settle.up_ns | 20 ns (stretch) | 13.9 | 13.9 | 14.0 | schematic |
-| settling_fall_stretch | settle.down_ns | 20 ns (stretch) | 6.1 | 6.7 | 5.7 | schematic |
+| function_tt, function | function.error_lsb | 1.0 LSB | 0.053 | 0.042 | 0.066 | extracted tile |
+| settling_rise | settle.up_ns | 40 ns | 34.9 | 34.5 | 36.3 | extracted tile |
+| settling_fall | settle.down_ns | 40 ns | 10.8 | 12.4 | 10.2 | extracted tile |
+| glitch_127_128 (skew_ns -5, 5) | glitch.band_127_128_lsb | 0.5 LSB | 0.036, 0.036 | 0.027, 0.027 | 0.034, 0.034 | extracted tile |
+| glitch_63_64 (skew_ns -5, 5) | glitch.band_63_64_lsb | 0.5 LSB | 0.021, 0.021 | 0.015, 0.015 | 0.021, 0.021 | extracted tile |
+| transfer (eight eighths) | ramp.min_step_lsb | 0 LSB or more | 0.9991 | | | extracted tile |
+| digital_supply_rejection | dsr.ripple_lsb | 0.25 LSB | 0.044 | 0.047 | 0.044 | extracted tile |
+| analog_supply | supply.fullscale_shift_lsb | 0.5 LSB | 0.085 | 0.068 | 0.107 | extracted tile |
+| bias_startup (ramp_us 1, 100) | startup.fullscale_error_lsb | 0.5 LSB | 0.0001, 0.0001 | 0.043, 0.0001 | 0.0001, 0.0001 | schematic |
+| power | power.total_mw | 5 mW | 3.22 | | | extracted tile |
+| settling_rise_stretch | settle.up_ns | 20 ns (stretch) | 34.9 | 34.5 | 36.3 | extracted tile, missed |
+| settling_fall_stretch | settle.down_ns | 20 ns (stretch) | 10.8 | 12.4 | 10.2 | extracted tile |
 
-The rows of the model (dnl, inl, model_agreement, sfdr_stretch), of the
-frontend logic and of its OpenROAD flow have no bench yet and stand in
-`signoff/pending`, as do the drawn tile and the planted faults. The whole CI
-run, tests and sign-off together, took 26 minutes on the 8-core machine.
+The rising step misses the 20 ns stretch row. The design review keeps the
+cause as finding R13 (`doc/design_review.rst`): the dip of VBN when the 255
+keepers release grew with the larger unit source, and the shielded tile
+loads the strobe lines more than their output stage was sized for. The mismatch runs of the unit currents, of the function bench
+and of the four extracted rows are in `doc/corners.rst`. The rows of the
+model (dnl, inl, model_agreement, sfdr_stretch), of the frontend logic and of
+its OpenROAD flow have no bench yet and stand in `signoff/pending`, as do the
+planted faults. The tile's own sign-off (`signoff run signoff/tile.toml`)
+ended `SIGNOFF PASS` in the same run, with zero DRC errors, an LVS match, and
+a spread of its 16 unit currents of 0.003% against the 0.5% budget of the
+systematic gradient. The whole CI run took 63 minutes on the 8-core machine
+(`doc/accuracy.rst`, section 4).
 
-The block benches of the design review are run standalone by
-`tests/blocks.tcl` in `make check`, against the bounds of the review, with the
-kit's library sections at typical passives. This table gives their figures
-from the same schematics in the CI run of 2026-12-24 (reltol 4e-4).
+The block benches of the design review run through `signoff sim` in
+`tests/blocks.tcl` during `make check`, with the corner's models, passives,
+temperature and supplies, and are held to the bounds of the review. This table
+gives their figures from the same CI run; the feedthrough and string benches
+simulate the extracted tile, the frontend and bias benches their schematics.
 
 | Bench | Figure | Bound | tt | slow | fast |
 |---|---|---|---|---|---|
 | frontend | codes_onehot, codes_distinct (of 256) | 256 | 256, 256 | 256, 256 | 256, 256 |
-| frontend | stb_lead_on_ns | 0.2 ns or more | 0.50 | 0.86 | 0.36 |
-| frontend | stb_lag_off_ns | 0.2 ns or more | 0.50 | 0.86 | 0.37 |
-| frontend | nonoverlap_ns | 0.3 ns or more | 0.63 | 0.89 | 0.45 |
-| bias | vbn_shift_uv | 85 uV or less | 15.5 | 28.9 | 11.2 |
-| feedthrough | max_lsb | 0.2 LSB or less | | 0.050 | 0.082 |
-| string | path_90_ns | 18 ns or less | | 7.8 | |
-| dsr with a 0 V sine | ripple_lsb | 0.05 LSB or less | 0.0006 | | |
-
-The settle bench of the same run also printed the least VBN, VBC and
-far-cell source voltage during the rising step: 0.821, 1.245 and 0.410 V at
-tt, 0.862, 1.259 and 0.378 V at slow, 0.773, 1.228 and 0.430 V at fast.
+| frontend | stb_lead_on_ns | 0.2 ns or more | 0.50 | 0.85 | 0.36 |
+| frontend | stb_lag_off_ns | 0.2 ns or more | 0.50 | 0.85 | 0.37 |
+| frontend | nonoverlap_ns | 0.3 ns or more | 0.65 | 0.86 | 0.47 |
+| bias | vbn_shift_uv | 85 uV or less | 7.9 | 8.8 | 18.7 |
+| feedthrough | max_lsb | 0.2 LSB or less | | 0.028 | 0.034 |
+| string | path_90_ns | 18 ns or less | | 12.3 | |
+| dsr with a 0 V sine | ripple_lsb | 0.05 LSB or less | 0.0028 | | |
 
 ## 3. Use
 
