@@ -122,7 +122,7 @@ test input-1.3 {garbled row} -body {
 test input-1.4 {a code missing from the sweep} -body {
     set path [sweep short 0 [lrange [units] 0 14]]
     measure::tile_units $path
-} -returnCodes error -match glob -result {*16 rows, not 17 codes}
+} -returnCodes error -match glob -result {*16 codes, not 17}
 
 test input-1.5 {sweep out of order} -body {
     set path [sweep swapped 0 [units]]

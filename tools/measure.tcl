@@ -598,21 +598,26 @@ proc measure::feedthrough {path} {
 # read with every unit on. Code n turns cells 0 to n - 1 on, so the endpoint
 # line runs from no current at code 0 to the sum of all units at code 255.
 
+# an index column must count 0, 1, 2 and so on, with count rows
+proc measure::consecutive {path indices count name} {
+    if {[llength $indices] != $count} {
+        fail "$path: [llength $indices] ${name}s, not $count"
+    }
+    set expected 0
+    foreach index $indices {
+        if {abs($index - $expected) > 1e-6} {
+            fail "$path: row $expected holds $name $index"
+        }
+        incr expected
+    }
+}
+
 proc measure::units {path} {
     set table    [load $path {current} cell]
     set cells    [dict get $table cell]
     set units    [dict get $table current]
 
-    if {[llength $cells] != 255} {
-        fail "$path: [llength $cells] cells, not 255"
-    }
-    set expected 0
-    foreach cell $cells {
-        if {abs($cell - $expected) > 1e-6} {
-            fail "$path: cell $cell where $expected was expected"
-        }
-        incr expected
-    }
+    consecutive $path $cells 255 cell
 
     set full_scale 0.0
     foreach cell $cells unit $units {
@@ -672,16 +677,7 @@ proc measure::tile_units {path} {
     set codes  [dict get $sweep code]
     set totals [dict get $sweep total]
 
-    if {[llength $codes] != 17} {
-        fail "$path: [llength $codes] rows, not 17 codes"
-    }
-    set expected 0
-    foreach code $codes {
-        if {abs($code - $expected) > 1e-6} {
-            fail "$path: row $expected holds code $code"
-        }
-        incr expected
-    }
+    consecutive $path $codes 17 code
 
     set units {}
     foreach previous [lrange $totals 0 end-1] next [lrange $totals 1 end] {
