@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := spice/array.spice spice/frontend.spice benches/units.sp \
              $(wildcard benches/stimulus/*.inc)
 
-.PHONY: all build function check tests signoff tolerance cost crossings clean
+.PHONY: all build function check tests signoff logic-bench flow-bench tolerance cost crossings clean
 
 all: function
 
@@ -72,6 +72,9 @@ tests:
 	$(TCLSH) tests/units.test || status=1; \
 	$(TCLSH) tests/tile_units.test || status=1; \
 	$(TCLSH) tests/cases/frontend_edges.tcl || status=1; \
+	$(TCLSH) tests/linearity.test || status=1; \
+	$(TCLSH) tests/model.test || status=1; \
+	$(TCLSH) tests/flow.test || status=1; \
 	$(TCLSH) tests/dsr_quiet.tcl & quiet=$$!; \
 	BLOCK_JOBS=4 $(TCLSH) tests/blocks.tcl || status=1; \
 	wait $$quiet || status=1; \
@@ -84,6 +87,18 @@ signoff:
 	    echo "--- pending in signoff/pending"; cat signoff/pending; \
 	done; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+# The sign-off runs both as command benches; the flow takes about two minutes
+# on two cores.
+
+logic-bench:
+	$(TCLSH) tools/logic.tcl build/logic
+
+flow-bench:
+	$(TCLSH) flow/run.tcl
 
 # ------------------------------------------------------------------------------
 # Studies, outside CI

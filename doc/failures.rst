@@ -152,3 +152,40 @@ nodes coupled into VBN and the cells' source nodes. IOUT now runs in metal5
 over a metal4 VSS plate and the other lines run between VSS guards; the
 feedthrough reads 0.028 and 0.034 LSB and the rising step settles in 34.5 ns
 at slow (MYSCAD design review, R9 and R10).
+
+11. Reset release in the first frontend RTL
+-------------------------------------------
+
+The first ``rtl/frontend.sv`` cleared the code by opening the latch onto a
+zero while RST_N was low. Released with CLK high, the latch closed in the same
+instant as its data changed from zero to D, and Icarus kept D (code 0xA5 in
+the case that was run), where the transistor latch, shut by reset and cleared
+inside its loop, holds code 0. The latch now has an asynchronous clear and
+stays shut during reset, and the flow maps it onto the kit's latch with a
+reset (``flow/latch_map.v``).
+
+12. First constraints of the frontend flow
+------------------------------------------
+
+The first run of the OpenROAD flow constrained the code inputs to arrive 5 ns
+after the falling edge and the lines to be valid 20 ns before the rising edge,
+which left nothing of the 25 ns half period for the latch and decoder: setup
+slack read -3.18 ns at slow and -0.93 ns at fast. The plan budgets 22 ns of
+data setup at the pins and 18 ns for the strings beyond the lines, and the
+constraints now say that (``flow/constraint.sdc``), which leaves 4 ns for the
+latch, decoder and line drivers. The string bench measures 12.3 ns for that
+18 ns budget at slow.
+
+13. Code sweep of the whole array in the model bench
+----------------------------------------------------
+
+The first cut of the model's command bench (``tools/model.tcl`` with
+``benches/model_static.inc``) swept all 256 codes of the array in DC with the
+strobe held on, to read the unit currents as the steps of the output current
+in one run. Under the sign-off's start-up settings every code needed gmin
+stepping, as in failure 8: 7 codes took 66 s of analysis and the whole sweep
+would take about 40 minutes a run, against nine runs in CI. Smoother code
+sources and more Newton iterations did not help, and a transient staircase
+cost about 12 s a code. The bench is not listed in the sign-off until it reads
+the currents of one draw in one affordable run; the units bench's single
+operating point with the cascodes read by name is the candidate.

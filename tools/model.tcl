@@ -1,0 +1,244 @@
+# ------------------------------------------------------------------------------
+# model.tcl -- model bench: transistor figures, model run, linearity
+# ------------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools measure.tcl]
+source [file join $root tools linearity.tcl]
+
+namespace eval model {
+    variable load_ohm     250
+    variable load_pf      3.0
+    variable sine_samples 4096
+    variable sine_cycles  205
+}
+
+proc model::fail {message} {
+    return -code error -errorcode {MODEL} $message
+}
+
+proc model::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; the bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+# ------------------------------------------------------------------------------
+# Simulations
+# ------------------------------------------------------------------------------
+
+# deck around a body: the corner's header, the configured cells and the levels
+# above them
+proc model::write_deck {path title includes} {
+    set channel [open $path w]
+    puts $channel "MYSCAD model bench -- $title"
+    puts $channel ""
+    foreach include $includes {
+        puts $channel ".include \"$include\""
+    }
+    puts $channel ".end"
+    close $channel
+}
+
+# One ngspice run in the run folder, on one thread. A run that exits non-zero
+# or reports an error fails the bench.
+proc model::ngspice {folder deck log} {
+    set ::env(OMP_NUM_THREADS) 1
+    set status [catch {
+        exec ngspice -b $deck > [file join $folder $log] 2>@1
+    } message]
+    set channel [open [file join $folder $log] r]
+    set text [read $channel]
+    close $channel
+    if {$status != 0} {
+        fail "ngspice failed on $deck (see $log): $message"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\b|measure .* failed|failed to converge|timestep too small} $line]} {
+            fail "ngspice on $deck: [string trim $line]"
+        }
+    }
+    return $text
+}
+
+# echo lines "name value" of the delay deck
+proc model::echoed {text names} {
+    set values [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name\\s+($::measure::number_pattern)\\s*\$" $text -> value]} {
+            fail "the delay run printed no number for $name"
+        }
+        dict set values $name [scan $value %g]
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+proc model::write_parameters {path entries units} {
+    set channel [open $path w]
+    puts $channel "# model parameters, written by tools/model.tcl from this run's simulations"
+    foreach {name value} $entries {
+        puts $channel [format "%-12s %s" $name $value]
+    }
+    set index 0
+    foreach unit $units {
+        puts $channel [format "unit %-7d %.9e" $index $unit]
+        incr index
+    }
+    close $channel
+}
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+
+proc model::icarus {folder name arguments} {
+    variable ::root
+    set binary [file join $folder $name.vvp]
+    if {[catch {
+        exec iverilog -g2012 -o $binary \
+            [file join $root rtl frontend.sv] \
+            [file join $root model dac_model.sv] \
+            [file join $root tb $name.sv] 2>@1
+    } message]} {
+        fail "iverilog failed on tb/$name.sv: $message"
+    }
+    if {[catch {
+        exec vvp -n $binary {*}$arguments > [file join $folder $name.log] 2>@1
+    } message]} {
+        fail "the model run $name failed (see $name.log): $message"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+proc model::function_codes {} {
+    variable ::root
+    set path [file join $root benches stimulus function.inc]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\* codes: ([0-9 ]+)$} $text -> codes] || [llength $codes] != 16} {
+        fail "$path lists no 16 codes"
+    }
+    return $codes
+}
+
+proc model::main {} {
+    variable ::root
+    variable load_ohm
+    variable load_pf
+    variable sine_samples
+    variable sine_cycles
+
+    set header  [setting SIGNOFF_HEADER]
+    set cells   [setting SIGNOFF_NETLIST]
+    set folder  [setting SIGNOFF_DIR]
+    set corner  [setting SIGNOFF_CORNER]
+    set avdd    [setting SIGNOFF_VDD]
+    set seed    0
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        set seed $::env(SIGNOFF_SEED)
+    }
+    set spice   [file join $root spice]
+    set benches [file join $root benches]
+
+    # unit currents and loaded transfer, one draw
+    set deck [file join $folder static.sp]
+    write_deck $deck "unit currents and loaded transfer" [list \
+        $header $cells [file join $spice array.spice] \
+        [file join $benches stimulus static_code.inc] \
+        [file join $benches model_static.inc]]
+    cd $folder
+    ngspice $folder $deck static.log
+
+    set held     [measure::load [file join $folder held.txt] {code current} v-sweep]
+    measure::consecutive held.txt [dict get $held code] 256 code
+    set currents [dict get $held current]
+    set units {}
+    foreach previous [lrange $currents 0 end-1] next [lrange $currents 1 end] {
+        lappend units [expr {$next - $previous}]
+    }
+    set index 0
+    foreach unit $units {
+        if {!($unit > 0)} {
+            fail "unit $index adds no current to the output"
+        }
+        incr index
+    }
+
+    set loaded [measure::load [file join $folder loaded.txt] {code output} v-sweep]
+    measure::consecutive loaded.txt [dict get $loaded code] 256 code
+    set transistor_output [dict get $loaded output]
+
+    # strobe, string and cell timing
+    set deck [file join $folder delay.sp]
+    write_deck $deck "strobe, string and cell timing" [list \
+        $header $cells [file join $spice array.spice] [file join $spice dac.spice] \
+        [file join $benches fixture.inc] [file join $benches stimulus settle.inc] \
+        [file join $benches model_delay.inc]]
+    set text [ngspice $folder $deck delay.log]
+    set delays [echoed $text {strobe_ns release_ns string_ns up_10_90_ns down_10_90_ns}]
+
+    # The load pole is the model's own, so the cell's time constant is what
+    # remains of the 10% to 90% time of the step once the pole is taken out.
+    set pole_ns [expr {$load_ohm * $load_pf * 1e-3}]
+    foreach {name step} {cell_on_ns up_10_90_ns cell_off_ns down_10_90_ns} {
+        set total [expr {[dict get $delays $step] / log(9.0)}]
+        dict set delays $name [expr {sqrt(max($total ** 2 - $pole_ns ** 2, (0.1 * $pole_ns) ** 2))}]
+    }
+    foreach name {strobe_ns release_ns string_ns} {
+        if {!([dict get $delays $name] > 0)} {
+            fail "$name of [dict get $delays $name] is not a delay"
+        }
+    }
+
+    # parameters
+    set parameters [file join $folder model.params]
+    write_parameters $parameters [list \
+        corner      $corner \
+        seed        $seed \
+        avdd_v      $avdd \
+        load_ohm    $load_ohm \
+        load_pf     $load_pf \
+        offset_a    [format %.9e [lindex $currents 0]] \
+        strobe_ns   [format %.4f [dict get $delays strobe_ns]] \
+        release_ns  [format %.4f [dict get $delays release_ns]] \
+        string_ns   [format %.4f [dict get $delays string_ns]] \
+        cell_on_ns  [format %.4f [dict get $delays cell_on_ns]] \
+        cell_off_ns [format %.4f [dict get $delays cell_off_ns]]] $units
+
+    # model transfer and sine record
+    icarus $folder model_transfer [list +params=$parameters +out=[file join $folder transfer.txt]]
+    set model_output [linearity::read_pairs [file join $folder transfer.txt] 256]
+    icarus $folder model_sine [list +params=$parameters +out=[file join $folder sine.txt] \
+        +samples=$sine_samples +cycles=$sine_cycles]
+    set samples [linearity::read_pairs [file join $folder sine.txt] $sine_samples]
+
+    # figures
+    set errors [linearity::endpoint $model_output]
+    set figures [list \
+        dnl_lsb        [dict get $errors dnl] \
+        inl_lsb        [dict get $errors inl] \
+        agreement_lsb  [linearity::agreement $model_output $transistor_output [function_codes]] \
+        sfdr_dbc       [linearity::sfdr $samples $sine_cycles] \
+        strobe_ns      [dict get $delays strobe_ns] \
+        string_ns      [dict get $delays string_ns] \
+        cell_on_ns     [dict get $delays cell_on_ns] \
+        cell_off_ns    [dict get $delays cell_off_ns]]
+    foreach {name value} $figures {
+        puts "$name = [format %.6g $value]"
+    }
+}
+
+if {[catch {model::main} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
+exit 0

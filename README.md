@@ -64,14 +64,35 @@ is the one judged.
 | settling_rise_stretch | settle.up_ns | 20 ns (stretch) | 34.9 | 34.5 | 36.3 | extracted tile, missed |
 | settling_fall_stretch | settle.down_ns | 20 ns (stretch) | 10.8 | 12.4 | 10.2 | extracted tile |
 
+The frontend logic is also written as synthesizable SystemVerilog
+(`rtl/frontend.sv`), the view for the SoC team's flow; the whole-DAC benches
+keep the transistor frontend. Its benches ran outside the CI run above, as
+`make logic-bench` and `make flow-bench` on 2026-12-24, and the sign-off runs
+both as command benches with no corner.
+
+| Row | Figure | Limit | Value | Source |
+|---|---|---|---|---|
+| logic_bench | logic.failures | 0 | 0 | RTL and model in Icarus, 2,313 codes |
+| logic_reset | logic.unknown_outputs | 0 | 0 | RTL in Icarus |
+| flow_violations | flow.violations | 0 | 0 | OpenROAD, sky130hd, 198 cells |
+| flow_setup_slow, flow_hold_slow | flow.setup_slack_slow_ns, flow.hold_slack_slow_ns | 0 ns or more | 0.143, 0.396 | ss_n40C_1v60 with 5% derate |
+| flow_setup_fast, flow_hold_fast | flow.setup_slack_fast_ns, flow.hold_slack_fast_ns | 0 ns or more | 2.808, 0.011 | ff_n40C_1v95 with 5% derate |
+
+The flow's constraints give the code 22 ns of setup at the pins and the
+strings 18 ns beyond the lines, as the plan budgets them (`flow/constraint.sdc`).
+
 The rising step misses the 20 ns stretch row. The design review keeps the
 cause as finding R13 (`doc/design_review.rst`): the dip of VBN when the 255
 keepers release grew with the larger unit source, and the shielded tile
 loads the strobe lines more than their output stage was sized for. The mismatch runs of the unit currents, of the function bench
-and of the four extracted rows are in `doc/corners.rst`. The rows of the
-model (dnl, inl, model_agreement, sfdr_stretch), of the frontend logic and of
-its OpenROAD flow have no bench yet and stand in `signoff/pending`, as do the
-planted faults. The tile's own sign-off (`signoff run signoff/tile.toml`)
+and of the four extracted rows are in `doc/corners.rst`. The real-number
+model (`model/dac_model.sv`) is written and drives the logic bench, but the
+command bench that feeds it from each corner's simulations is not built yet,
+so its rows (dnl, inl, model_agreement, sfdr_stretch) and the planted fault
+that moves a model figure stand in `signoff/pending`. Three planted faults are
+listed: a slip in the bias start-up circuit (caught by bias_startup), one in
+the frontend RTL (caught by the logic bench) and one in the tile's layout
+script (caught by DRC). The tile's own sign-off (`signoff run signoff/tile.toml`)
 ended `SIGNOFF PASS` in the same run, with zero DRC errors, an LVS match, and
 a spread of its 16 unit currents of 0.003% against the 0.5% budget of the
 systematic gradient. The whole CI run took 63 minutes on the 8-core machine
@@ -108,7 +129,9 @@ make check
 against the committed ones, runs the project's own tests (`tests/measure.test`
 and `tests/units.test` for the measurement script, `tests/tile_units.test` for
 the tile bench's script, `tests/cases/frontend_edges.tcl` for the frontend
-bench's edge search, `tests/dsr_quiet.tcl` for the dsr deck with a 0 V sine,
+bench's edge search, `tests/linearity.test` for the DNL, INL and SFDR
+measurement, `tests/model.test` for the model, `tests/flow.test` for the
+flow's report reading, `tests/dsr_quiet.tcl` for the dsr deck with a 0 V sine,
 `tests/blocks.tcl` for the block benches of the design review) and then
 `signoff run` on every configuration in `signoff/`. `.ci/run` installs
 what it uses and calls `make check`. Every bench, the block benches and the
@@ -126,6 +149,8 @@ The project needs, on the machine:
 - ngspice 45 with the sky130A kit under `$PDK_ROOT`.
 - Magic, netgen and KLayout, which draw the tile and which the sign-off uses
   for its DRC, LVS and extraction.
+- Icarus Verilog 12 for the model and the logic benches, and the OpenROAD
+  flow scripts under `$FLOW_HOME` with Yosys and OpenROAD for the logic's flow.
 - tclsh 8.6 with tcltest, make and git.
 
 ## 5. Files
@@ -133,10 +158,14 @@ The project needs, on the machine:
 | Folder | Contents |
 |---|---|
 | `spice/` | the blocks |
+| `rtl/` | the frontend logic in SystemVerilog |
+| `model/` | the real-number model |
+| `tb/` | the Icarus benches of the model and the logic |
+| `flow/` | the OpenROAD flow of the frontend logic, its constraints and timing script |
 | `layout/` | the tile's Magic script and its plot script |
 | `benches/` | ngspice decks, the fixture around the DAC and the typed data sources |
 | `tools/` | `measure.tcl` (figures from the decks' output), the netlist typers and the tolerance study |
-| `tests/` | tests of the measurement scripts, the frontend bench, the dsr deck and the block benches; inputs in `tests/cases/` |
+| `tests/` | tests of the measurement scripts, the model, the flow's report reading, the frontend bench, the dsr deck and the block benches; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`myscad.toml` for the converter, `tile.toml` for the drawn tile), the copy of the locked limits and the pending list |
 | `studies/` | the configuration of the crossings, kept out of the sign-off |
 | `doc/` | design review, accuracy and cost, corners and mismatch, failure notes, the tile's plot |
