@@ -21,7 +21,7 @@ file mkdir $folder
 # ------------------------------------------------------------------------------
 
 foreach bench {model_transfer model_step model_sine} {
-    exec iverilog -g2012 -o [file join $folder $bench.vvp] \
+    exec iverilog -g2012 -I [file join $root tb] -o [file join $folder $bench.vvp] \
         [file join $root rtl frontend.sv] [file join $root model dac_model.sv] \
         [file join $root tb $bench.sv]
 }

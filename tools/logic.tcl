@@ -31,7 +31,7 @@ proc bench {name sources args} {
     global root folder
     set image [file join $folder $name.vvp]
     set sources [lmap source $sources { file join $root $source }]
-    run [file join $folder $name.compile.log] iverilog -g2012 -o $image {*}$sources
+    run [file join $folder $name.compile.log] iverilog -g2012 -I [file join $root tb] -o $image {*}$sources
     run [file join $folder $name.log] vvp -n $image {*}$args
     set channel [open [file join $folder $name.log]]
     set text [read $channel]

@@ -100,7 +100,7 @@ proc model::icarus {folder name arguments} {
     variable ::root
     set binary [file join $folder $name.vvp]
     if {[catch {
-        exec iverilog -g2012 -o $binary \
+        exec iverilog -g2012 -I [file join $root tb] -o $binary \
             [file join $root rtl frontend.sv] \
             [file join $root model dac_model.sv] \
             [file join $root tb $name.sv] 2>@1
