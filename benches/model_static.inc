@@ -1,8 +1,9 @@
 * ------------------------------------------------------------------------------
-* model_static.inc -- unit currents and loaded transfer, one draw
+* model_static.inc -- array, bias and output of the static runs
 * ------------------------------------------------------------------------------
-* The model bench writes the deck around this body, with the corner's header,
-* the configured cells and the array.
+* The model bench writes the deck around this body: the corner's header, the
+* configured cells, the array, the code drive and a control section that reads
+* the cascodes of the extracted or schematic tile by name.
 
 * A unit is 4 uA of up to 1.02 mA through the output, so the currents must
 * resolve a nanoampere.
@@ -31,19 +32,18 @@ XARRAY
 * Code and strobe
 * ------------------------------------------------------------------------------
 * The strobe is held on, so every store follows its string node and the array
-* is static at each code of the sweep.
+* is static at each code.
 
-VCODE  code   0      0
+VCODE  code   0      255
 VSTB   stb    0      {dvdd}
 VSTBB  stbb   0      0
 
 * ------------------------------------------------------------------------------
 * Output
 * ------------------------------------------------------------------------------
-* The first sweep holds IOUT at its mid-scale level, AVDD less 128 LSB, through
-* RHOLD, so each step of the current is one unit at one output voltage. The
-* second opens RHOLD and leaves the 250 ohm load alone, as the function bench
-* loads the pin.
+* At code 255 IOUT is held at its mid-scale level, AVDD less 128 LSB, through
+* RHOLD, so every unit is read at one output voltage. The loaded codes open
+* RHOLD and leave the 250 ohm load alone, as the function bench loads the pin.
 
 VSENSE iout   iout_pin  0
 RLOAD  avdd   iout      250
@@ -51,24 +51,6 @@ CPAD   iout   0         3p
 VHOLD  avdd   hold      0.128
 RHOLD  hold   iout      1m
 
-* A guess near the live state keeps the operating point search away from the
+* A guess near the live state keeps each operating point search away from the
 * bias's zero-current state.
 .nodeset v(vbn)=0.83 v(vbc)=1.26
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-
-dc VCODE 0 255 1
-let code    = v(code)
-let current = i(vsense)
-wrdata held.txt code current
-
-alter RHOLD 1e12
-dc VCODE 0 255 1
-let code   = v(code)
-let output = v(iout)
-wrdata loaded.txt code output
-rusage all
-.endc

@@ -87,32 +87,39 @@ test endpoint-1.6 {a flat transfer fails} -body {
 # Agreement
 # ------------------------------------------------------------------------------
 
+# the reference at four codes of the ideal transfer
+proc reference {} {
+    set ideal [ideal]
+    set codes {}
+    foreach code {0 16 128 255} {
+        dict set codes $code [lindex $ideal $code]
+    }
+    return $codes
+}
+
 test agreement-1.1 {worst of two differences, larger first} -body {
-    set reference [ideal]
-    set model $reference
+    set model [ideal]
     lset model 16  [expr {[lindex $model 16]  + 0.2e-3}]
     lset model 128 [expr {[lindex $model 128] - 0.1e-3}]
-    linearity::agreement $model $reference {0 16 128 255}
+    linearity::agreement $model [reference]
 } -match near -result 0.2
 
 test agreement-1.2 {worst of two differences, larger last} -body {
-    set reference [ideal]
-    set model $reference
+    set model [ideal]
     lset model 16  [expr {[lindex $model 16]  + 0.1e-3}]
     lset model 128 [expr {[lindex $model 128] - 0.2e-3}]
-    linearity::agreement $model $reference {0 16 128 255}
+    linearity::agreement $model [reference]
 } -match near -result 0.2
 
-test agreement-1.3 {a difference away from the chosen codes is not counted} -body {
-    set reference [ideal]
-    set model $reference
+test agreement-1.3 {a difference away from the reference codes is not counted} -body {
+    set model [ideal]
     lset model 17 [expr {[lindex $model 17] + 5e-3}]
-    linearity::agreement $model $reference {0 16 128 255}
+    linearity::agreement $model [reference]
 } -match near -result 0.0
 
-test agreement-1.4 {lists of different length fail} -body {
-    linearity::agreement [lrange [ideal] 0 254] [ideal] {0 255}
-} -returnCodes error -match glob -result {*255 codes and the transistors 256}
+test agreement-1.4 {a reference without code 255 fails} -body {
+    linearity::agreement [ideal] [dict remove [reference] 255]
+} -returnCodes error -result {the reference lacks code 255}
 
 # ------------------------------------------------------------------------------
 # Spectrum

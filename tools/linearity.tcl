@@ -79,20 +79,27 @@ proc linearity::endpoint {values} {
 # ------------------------------------------------------------------------------
 # Agreement at chosen codes
 # ------------------------------------------------------------------------------
-# Both lists run over all codes; the worst difference at the chosen codes is
-# given in LSB of the reference transfer's endpoint line.
+# The model's list runs over all codes, the reference gives some codes as a
+# dict, 0 and 255 among them. The worst difference is given in LSB of the
+# reference's line through its first and last codes.
 
-proc linearity::agreement {model reference codes} {
-    if {[llength $model] != [llength $reference]} {
-        fail "the model gives [llength $model] codes and the transistors [llength $reference]"
+proc linearity::agreement {model reference} {
+    set last [expr {[llength $model] - 1}]
+    foreach code [list 0 $last] {
+        if {![dict exists $reference $code]} {
+            fail "the reference lacks code $code"
+        }
     }
-    set lsb [expr {abs([dict get [endpoint $reference] lsb])}]
+    set lsb [expr {abs([dict get $reference $last] - [dict get $reference 0]) / double($last)}]
+    if {$lsb == 0} {
+        fail "the reference has no span"
+    }
     set worst 0.0
-    foreach code $codes {
-        if {$code < 0 || $code >= [llength $model]} {
+    dict for {code value} $reference {
+        if {$code < 0 || $code > $last} {
             fail "code $code is outside the transfer"
         }
-        set worst [expr {max($worst, abs([lindex $model $code] - [lindex $reference $code]))}]
+        set worst [expr {max($worst, abs([lindex $model $code] - $value))}]
     }
     return [expr {$worst / $lsb}]
 }

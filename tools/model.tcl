@@ -75,6 +75,105 @@ proc model::echoed {text names} {
 }
 
 # ------------------------------------------------------------------------------
+# Static runs
+# ------------------------------------------------------------------------------
+
+# Cascode of each cell in raster order, by its name in the simulated tile. The
+# extracted tile is flat, with each cascode's source on the net
+# xrR_xuC_casc; the schematic tile nests unit cells xrR.xuC with cascode xmcas.
+proc model::cascodes {cells} {
+    set channel [open $cells r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase {\n\.subckt tile .*?\n\.ends} $text tile]} {
+        fail "$cells holds no tile"
+    }
+
+    set names [dict create]
+    foreach {line device row column} [regexp -all -inline -line -nocase \
+            {^(x\S+)\s+iout\s+vbc\s+xr(\d)_xu(\d)_casc\s} $tile] {
+        if {[dict exists $names $row$column]} {
+            fail "two cascodes of cell xr${row}.xu$column in the extracted tile"
+        }
+        dict set names $row$column [string tolower $device]
+    }
+    set schematic [regexp -nocase {\n\.subckt unit_cell } $text]
+    if {!$schematic && [dict size $names] != 16} {
+        fail "the extracted tile shows [dict size $names] cascodes, not 16"
+    }
+
+    set probes {}
+    for {set cell 0} {$cell < 255} {incr cell} {
+        set row    [expr {$cell / 16}]
+        set column [expr {$cell % 16}]
+        set tile   [expr {$row / 4}][expr {$column / 4}]
+        set local  [expr {$row % 4}][expr {$column % 4}]
+        if {$schematic} {
+            set path "xr[string index $local 0].xu[string index $local 1].xmcas"
+        } else {
+            set path [dict get $names $local]
+        }
+        lappend probes "@m.xarray.xt$tile.$path.msky130_fd_pr__nfet_01v8\[id\]"
+    }
+    return $probes
+}
+
+# Code 255 reads every unit at one operating point; each loaded code is an
+# operating point of its own, from the same draw.
+proc model::write_control {folder probes codes} {
+    set path [file join $folder static_control.inc]
+    set channel [open $path w]
+    puts $channel ".control"
+    puts $channel "op"
+    puts $channel "let cell    = vector(255)"
+    puts $channel "let current = vector(255)"
+    set cell 0
+    foreach probe $probes {
+        puts $channel "let current\[$cell\] = $probe"
+        incr cell
+    }
+    puts $channel "setscale current cell"
+    puts $channel "set wr_singlescale"
+    puts $channel "set wr_vecnames"
+    puts $channel "option numdgt=10"
+    puts $channel "wrdata units.txt current"
+    puts $channel "let held_total = i(vsense)"
+    puts $channel "echo \"held_total \$&held_total\""
+    puts $channel "alter rhold 1e12"
+    puts $channel "foreach code $codes"
+    puts $channel "  alter vcode dc = \$code"
+    puts $channel "  op"
+    puts $channel "  let output = v(iout)"
+    puts $channel "  echo \"loaded \$code \$&output\""
+    puts $channel "end"
+    puts $channel "rusage all"
+    puts $channel ".endc"
+    close $channel
+    return $path
+}
+
+# "loaded CODE VOLTS" once for each code
+proc model::loaded_codes {text codes} {
+    set outputs [dict create]
+    foreach {line code value} [regexp -all -inline -line \
+            "^loaded\\s+(\\d+)\\s+($::measure::number_pattern)\\s*\$" $text] {
+        if {[dict exists $outputs $code]} {
+            fail "the static run printed code $code twice"
+        }
+        dict set outputs $code [scan $value %g]
+    }
+    foreach code $codes {
+        if {![dict exists $outputs $code]} {
+            fail "the static run printed no output at code $code"
+        }
+    }
+    if {[dict size $outputs] != [llength $codes]} {
+        fail "the static run printed [dict size $outputs] codes, not [llength $codes]"
+    }
+    return $outputs
+}
+
+# ------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------
 
@@ -149,22 +248,20 @@ proc model::main {} {
     set spice   [file join $root spice]
     set benches [file join $root benches]
 
-    # unit currents and loaded transfer, one draw
+    # unit currents and loaded codes, one draw
+    set codes [function_codes]
     set deck [file join $folder static.sp]
-    write_deck $deck "unit currents and loaded transfer" [list \
+    write_deck $deck "unit currents and loaded codes" [list \
         $header $cells [file join $spice array.spice] \
         [file join $benches stimulus static_code.inc] \
-        [file join $benches model_static.inc]]
+        [file join $benches model_static.inc] \
+        [write_control $folder [cascodes $cells] $codes]]
     cd $folder
-    ngspice $folder $deck static.log
+    set text [ngspice $folder $deck static.log]
 
-    set held     [measure::load [file join $folder held.txt] {code current} v-sweep]
-    measure::consecutive held.txt [dict get $held code] 256 code
-    set currents [dict get $held current]
-    set units {}
-    foreach previous [lrange $currents 0 end-1] next [lrange $currents 1 end] {
-        lappend units [expr {$next - $previous}]
-    }
+    set held [measure::load [file join $folder units.txt] {current} cell]
+    measure::consecutive units.txt [dict get $held cell] 255 cell
+    set units [dict get $held current]
     set index 0
     foreach unit $units {
         if {!($unit > 0)} {
@@ -172,10 +269,9 @@ proc model::main {} {
         }
         incr index
     }
-
-    set loaded [measure::load [file join $folder loaded.txt] {code output} v-sweep]
-    measure::consecutive loaded.txt [dict get $loaded code] 256 code
-    set transistor_output [dict get $loaded output]
+    set total [dict get [echoed $text {held_total}] held_total]
+    set offset [expr {$total - [tcl::mathop::+ {*}$units]}]
+    set transistor_output [loaded_codes $text $codes]
 
     # strobe, string and cell timing
     set deck [file join $folder delay.sp]
@@ -207,7 +303,7 @@ proc model::main {} {
         avdd_v      $avdd \
         load_ohm    $load_ohm \
         load_pf     $load_pf \
-        offset_a    [format %.9e [lindex $currents 0]] \
+        offset_a    [format %.9e $offset] \
         strobe_ns   [format %.4f [dict get $delays strobe_ns]] \
         release_ns  [format %.4f [dict get $delays release_ns]] \
         string_ns   [format %.4f [dict get $delays string_ns]] \
@@ -226,7 +322,7 @@ proc model::main {} {
     set figures [list \
         dnl_lsb        [dict get $errors dnl] \
         inl_lsb        [dict get $errors inl] \
-        agreement_lsb  [linearity::agreement $model_output $transistor_output [function_codes]] \
+        agreement_lsb  [linearity::agreement $model_output $transistor_output] \
         sfdr_dbc       [linearity::sfdr $samples $sine_cycles] \
         strobe_ns      [dict get $delays strobe_ns] \
         string_ns      [dict get $delays string_ns] \
