@@ -186,6 +186,8 @@ in one run. Under the sign-off's start-up settings every code needed gmin
 stepping, as in failure 8: 7 codes took 66 s of analysis and the whole sweep
 would take about 40 minutes a run, against nine runs in CI. Smoother code
 sources and more Newton iterations did not help, and a transient staircase
-cost about 12 s a code. The bench is not listed in the sign-off until it reads
-the currents of one draw in one affordable run; the units bench's single
-operating point with the cascodes read by name is the candidate.
+cost about 12 s a code. The bench now reads the 255 cascode currents at one
+operating point at code 255, by their names in the extracted tile, and takes
+the 16 loaded codes as operating points of their own in the same run. That
+form has not been run yet, and the bench is not listed in the sign-off until
+it has.
