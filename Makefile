@@ -73,6 +73,7 @@ tests:
 	$(TCLSH) tests/tile_units.test || status=1; \
 	$(TCLSH) tests/cases/frontend_edges.tcl || status=1; \
 	$(TCLSH) tests/linearity.test || status=1; \
+	$(TCLSH) tests/frontend_rtl.test || status=1; \
 	$(TCLSH) tests/model.test || status=1; \
 	$(TCLSH) tests/flow.test || status=1; \
 	$(TCLSH) tests/dsr_quiet.tcl & quiet=$$!; \

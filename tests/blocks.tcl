@@ -148,6 +148,32 @@ foreach run $runs {
     }
 }
 
+# ------------------------------------------------------------------------------
+# Frontend RTL against the transistor table
+# ------------------------------------------------------------------------------
+# The frontend bench writes its one-hot table beside its waveform; the RTL
+# must give the same lines for every record, and the table must hold all 256
+# codes.
+
+source [file join $root tests frontend_rtl.tcl]
+
+foreach run $runs {
+    lassign $run bench corner
+    if {$bench ne "frontend" || $status($run) ne "0"} continue
+    set table [file join $base ${bench}_$corner spec $bench $corner onehot_table.txt]
+    if {[catch {frontend_rtl::compare $table [file join $base rtl_$corner]} result]} {
+        puts "FAIL  frontend $corner: RTL comparison: $result"
+        incr failures
+        continue
+    }
+    set verdict [expr {[dict get $result matched] == [dict get $result records]
+                       && [dict get $result codes] == 256 ? "pass" : "FAIL"}]
+    if {$verdict eq "FAIL"} { incr failures } else { incr passes }
+    puts [format "%-5s %-12s %-5s %-16s %12s  (all of %d records, 256 codes)" \
+        $verdict frontend $corner rtl_matches \
+        "[dict get $result matched]/[dict get $result records]" [dict get $result records]]
+}
+
 if {$failures == 0} { file delete -force $base }
 puts "blocks: $passes passed, $failures failed"
 exit [expr {$failures > 0}]

@@ -218,6 +218,16 @@ test onehot-1.1 {two columns, wrong row and no column} -body {
     figures onehot onehot_a
 } -result {codes_checked 9 codes_onehot 6 codes_distinct 4}
 
+# The case's codes after reset, with its three faulty periods: code 34 with
+# columns 2 and 3, code 200 on row 11, and code 5 with no column.
+test onehot-1.3 {table beside the waveform, one period a line} -body {
+    figures onehot onehot_a
+    set channel [open [file join $::folder onehot_table.txt] r]
+    set text [string trim [read $channel]]
+    close $channel
+    set text
+} -result "0 0 0\n17 1 1\n17 1 1\n255 15 15\n34 2,3 2\n100 4 6\n200 8 11\n100 4 6\n5 - 0"
+
 test onehot-1.2 {frontend file without an output current} -body {
     figures onehot onehot_a_no_output
 } -result {codes_checked 9 codes_onehot 6 codes_distinct 4}

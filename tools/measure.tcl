@@ -514,7 +514,9 @@ proc measure::power {path} {
     return [list total_mw [expr {$energy / ($stop - $start) * 1e3}]]
 }
 
-proc measure::onehot {path} {
+# code and high column and row lines of each period after reset, read just
+# before the clock falls
+proc measure::onehot_table {path} {
     variable code_columns
 
     set lines {}
@@ -533,9 +535,7 @@ proc measure::onehot {path} {
     foreach value [dict get $wave clk] { lappend inverted [expr {-$value}] }
     set falls [rising $times $inverted [expr {-$threshold}]]
 
-    set checked 0
-    set onehot  0
-    set codes   [dict create]
+    set table {}
     foreach period [after_reset $periods] {
         set strobe {}
         foreach fall $falls {
@@ -547,8 +547,7 @@ proc measure::onehot {path} {
         if {$strobe eq "" || $strobe <= [dict get $period start]} {
             fail "no falling clk edge inside a period"
         }
-        set code   [dict get $period code]
-        set high   [dict create col {} row {}]
+        set high [dict create col {} row {}]
         for {set i 0} {$i < 16} {incr i} {
             foreach kind {col row} {
                 if {[value_at $times [dict get $wave $kind$i] $strobe] > $threshold} {
@@ -556,14 +555,36 @@ proc measure::onehot {path} {
                 }
             }
         }
-        incr checked
-        if {[dict get $high col] eq [expr {$code % 16}]
-                && [dict get $high row] eq [expr {$code / 16}]} {
+        lappend table [list [dict get $period code] [dict get $high col] [dict get $high row]]
+    }
+    return $table
+}
+
+# The table goes beside the waveform as onehot_table.txt, one period a line:
+# the code, then the high column and row lines, each list joined by commas
+# and "-" when empty.
+proc measure::onehot {path} {
+    set table [onehot_table $path]
+
+    set channel [open [file join [file dirname $path] onehot_table.txt] w]
+    foreach entry $table {
+        lassign $entry code columns rows
+        puts $channel [format "%d %s %s" $code \
+            [expr {[llength $columns] ? [join $columns ,] : "-"}] \
+            [expr {[llength $rows] ? [join $rows ,] : "-"}]]
+    }
+    close $channel
+
+    set onehot 0
+    set codes  [dict create]
+    foreach entry $table {
+        lassign $entry code columns rows
+        if {$columns eq [expr {$code % 16}] && $rows eq [expr {$code / 16}]} {
             incr onehot
             dict set codes $code 1
         }
     }
-    return [list codes_checked $checked codes_onehot $onehot codes_distinct [dict size $codes]]
+    return [list codes_checked [llength $table] codes_onehot $onehot codes_distinct [dict size $codes]]
 }
 
 proc measure::feedthrough {path} {

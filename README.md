@@ -66,7 +66,10 @@ is the one judged.
 
 The frontend logic is also written as synthesizable SystemVerilog
 (`rtl/frontend.sv`), the view for the SoC team's flow; the whole-DAC benches
-keep the transistor frontend. Its benches ran outside the CI run above, as
+keep the transistor frontend. The RTL gave the same column and row lines as
+the transistor frontend for all 256 codes of the frontend bench at tt
+(`signoff sim signoff/myscad.toml frontend --corner tt`, 2026-12-24), and
+`tests/blocks.tcl` repeats that comparison at each corner in CI. Its benches ran outside the CI run above, as
 `make logic-bench` and `make flow-bench` on 2026-12-24, and the sign-off runs
 both as command benches with no corner.
 
@@ -130,9 +133,11 @@ against the committed ones, runs the project's own tests (`tests/measure.test`
 and `tests/units.test` for the measurement script, `tests/tile_units.test` for
 the tile bench's script, `tests/cases/frontend_edges.tcl` for the frontend
 bench's edge search, `tests/linearity.test` for the DNL, INL and SFDR
-measurement, `tests/model.test` for the model, `tests/flow.test` for the
+measurement, `tests/frontend_rtl.test` for the comparison of the frontend RTL
+with the frontend bench's one-hot table, `tests/model.test` for the model, `tests/flow.test` for the
 flow's report reading, `tests/dsr_quiet.tcl` for the dsr deck with a 0 V sine,
-`tests/blocks.tcl` for the block benches of the design review) and then
+`tests/blocks.tcl` for the block benches of the design review, which also
+holds the RTL's lines against the table of each frontend run) and then
 `signoff run` on every configuration in `signoff/`. `.ci/run` installs
 what it uses and calls `make check`. Every bench, the block benches and the
 studies included, runs through `signoff sim` or `signoff run`. Outside CI,
