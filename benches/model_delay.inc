@@ -14,40 +14,17 @@ VDVDD  dvdd   0  {dvdd}
 * the string probe reads the drawn tile and fails on the schematic.
 .save v(clk) v(d7) v(xdac.stb) v(xdac.xarray.xt33.xr3_node2) v(iout) v(dvdd) v(avdd)
 
-.control
-tran 0.1n 325n 0 0.1n
-
-* thresholds
-let half       = 0.5 * v(dvdd)[0]
-let tenth      = 0.1 * v(dvdd)[0]
-let full_scale = v(avdd)[0] - 0.255
-let rise_low   = v(avdd)[0] - 0.1 * 0.255
-let rise_high  = v(avdd)[0] - 0.9 * 0.255
-let fall_high  = v(avdd)[0] - 0.9 * 0.255
-let fall_low   = v(avdd)[0] - 0.1 * 0.255
+* The measures stand outside a control section: in an included file the kit's
+* HSPICE mode reads "$" as the start of a comment.
+.tran 0.1n 325n 0 0.1n
 
 * strobe at the rising edge that loads 255, release at the next falling edge
-meas tran strobe  trig v(clk) val=$&half rise=3 targ v(xdac.stb) val=$&half rise=3
-meas tran release trig v(clk) val=$&half fall=3 targ v(xdac.stb) val=$&half fall=3
+.meas tran strobe  trig v(clk) val={0.5*dvdd} rise=3 targ v(xdac.stb) val={0.5*dvdd} rise=3
+.meas tran release trig v(clk) val={0.5*dvdd} fall=3 targ v(xdac.stb) val={0.5*dvdd} fall=3
 
 * data at the pin to the last cell's string node, 90% of its swing
-meas tran string  trig v(d7) val=$&half rise=1 targ v(xdac.xarray.xt33.xr3_node2) val=$&tenth fall=1
+.meas tran string  trig v(d7) val={0.5*dvdd} rise=1 targ v(xdac.xarray.xt33.xr3_node2) val={0.1*dvdd} fall=1
 
-* output current 10% to 90% on the step up and the step down
-meas tran up_start    when v(iout)=$&rise_low  fall=1
-meas tran up_end      when v(iout)=$&rise_high fall=1
-meas tran down_start  when v(iout)=$&fall_high rise=1
-meas tran down_end    when v(iout)=$&fall_low  rise=1
-
-let strobe_ns  = strobe * 1e9
-let release_ns = release * 1e9
-let string_ns  = string * 1e9
-let up_ns      = (up_end - up_start) * 1e9
-let down_ns    = (down_end - down_start) * 1e9
-echo "strobe_ns $&strobe_ns"
-echo "release_ns $&release_ns"
-echo "string_ns $&string_ns"
-echo "up_10_90_ns $&up_ns"
-echo "down_10_90_ns $&down_ns"
-rusage all
-.endc
+* output 10% to 90% of a 255 mV step, up and down
+.meas tran up_10_90   trig v(iout) val={vdd-0.1*0.255} fall=1 targ v(iout) val={vdd-0.9*0.255} fall=1
+.meas tran down_10_90 trig v(iout) val={vdd-0.9*0.255} rise=1 targ v(iout) val={vdd-0.1*0.255} rise=1

@@ -263,5 +263,8 @@ the split: the eight ramp runs took 850 to 944 s each, 7,360 s of the 13,900
 core-seconds of the sign-off, and a whole-DAC cycle cost 26 to 29 s with six
 runs side by side against 13 to 16 s alone (section 3). An earlier run on the
 schematic tile took 26 minutes; the whole rise from it was not split between
-the tile, the new benches and the load of the machine. CI prints its time at
+the tile, the new benches and the load of the machine. A second clean-clone
+run, with the logic bench, the OpenROAD flow of the logic and three planted
+faults added, took 62 minutes: the converter's sign-off took 2,804 s and its
+faults check 56 s, and the tile's faults check 9 s. CI prints its time at
 its end.

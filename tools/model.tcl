@@ -30,13 +30,16 @@ proc model::setting {name} {
 
 # deck around a body: the corner's header, the configured cells and the levels
 # above them
-proc model::write_deck {path title includes} {
+# The control section stands in the deck itself: in an included file the
+# kit's HSPICE mode reads "$" as the start of a comment.
+proc model::write_deck {path title includes {control ""}} {
     set channel [open $path w]
     puts $channel "MYSCAD model bench -- $title"
     puts $channel ""
     foreach include $includes {
         puts $channel ".include \"$include\""
     }
+    puts -nonewline $channel $control
     puts $channel ".end"
     close $channel
 }
@@ -55,21 +58,23 @@ proc model::ngspice {folder deck log} {
         fail "ngspice failed on $deck (see $log): $message"
     }
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\b|measure .* failed|failed to converge|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*error\y|cannot alter|measure .* failed|failed to converge|timestep too small} $line]} {
             fail "ngspice on $deck: [string trim $line]"
         }
     }
     return $text
 }
 
-# echo lines "name value" of the delay deck
-proc model::echoed {text names} {
+# lines "name value" of a control section, or "name = value" of a measure
+proc model::printed {text names} {
     set values [dict create]
     foreach name $names {
-        if {![regexp -line "^$name\\s+($::measure::number_pattern)\\s*\$" $text -> value]} {
-            fail "the delay run printed no number for $name"
+        set lines [regexp -all -inline -line \
+            "^\[ \t\]*$name\[ \t\]*=?\[ \t\]*($::measure::number_pattern)(?:\[ \t\].*)?\$" $text]
+        if {[llength $lines] != 2} {
+            fail "the run printed [expr {[llength $lines] / 2}] numbers for $name, not one"
         }
-        dict set values $name [scan $value %g]
+        dict set values $name [scan [lindex $lines 1] %g]
     }
     return $values
 }
@@ -120,43 +125,38 @@ proc model::cascodes {cells} {
 
 # Code 255 reads every unit at one operating point; each loaded code is an
 # operating point of its own, from the same draw.
-proc model::write_control {folder probes codes} {
-    set path [file join $folder static_control.inc]
-    set channel [open $path w]
-    puts $channel ".control"
-    puts $channel "op"
-    puts $channel "let cell    = vector(255)"
-    puts $channel "let current = vector(255)"
+proc model::control {probes codes} {
+    set lines [list .control op "let cell    = vector(255)" "let current = vector(255)"]
     set cell 0
     foreach probe $probes {
-        puts $channel "let current\[$cell\] = $probe"
+        lappend lines "let current\[$cell\] = $probe"
         incr cell
     }
-    puts $channel "setscale current cell"
-    puts $channel "set wr_singlescale"
-    puts $channel "set wr_vecnames"
-    puts $channel "option numdgt=10"
-    puts $channel "wrdata units.txt current"
-    puts $channel "let held_total = i(vsense)"
-    puts $channel "echo \"held_total \$&held_total\""
-    puts $channel "alter rhold 1e12"
-    puts $channel "foreach code $codes"
-    puts $channel "  alter vcode dc = \$code"
-    puts $channel "  op"
-    puts $channel "  let output = v(iout)"
-    puts $channel "  echo \"loaded \$code \$&output\""
-    puts $channel "end"
-    puts $channel "rusage all"
-    puts $channel ".endc"
-    close $channel
-    return $path
+    lappend lines \
+        "setscale current cell" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=10" \
+        "wrdata units.txt current" \
+        "let held_total = i(vsense)" \
+        "echo \"held_total \$&held_total\"" \
+        "alter rhold 1e12" \
+        "foreach code $codes" \
+        "  alter vcode dc = \$code" \
+        "  op" \
+        "  let output = v(iout)" \
+        "  echo \"loaded \$code \$&output\"" \
+        "end" \
+        "rusage all" \
+        ".endc"
+    return "[join $lines \n]\n"
 }
 
 # "loaded CODE VOLTS" once for each code
 proc model::loaded_codes {text codes} {
     set outputs [dict create]
     foreach {line code value} [regexp -all -inline -line \
-            "^loaded\\s+(\\d+)\\s+($::measure::number_pattern)\\s*\$" $text] {
+            "^loaded\[ \t\]+(\\d+)\[ \t\]+($::measure::number_pattern)\[ \t\]*\$" $text] {
         if {[dict exists $outputs $code]} {
             fail "the static run printed code $code twice"
         }
@@ -254,8 +254,8 @@ proc model::main {} {
     write_deck $deck "unit currents and loaded codes" [list \
         $header $cells [file join $spice array.spice] \
         [file join $benches stimulus static_code.inc] \
-        [file join $benches model_static.inc] \
-        [write_control $folder [cascodes $cells] $codes]]
+        [file join $benches model_static.inc]] \
+        [control [cascodes $cells] $codes]
     cd $folder
     set text [ngspice $folder $deck static.log]
 
@@ -269,7 +269,7 @@ proc model::main {} {
         }
         incr index
     }
-    set total [dict get [echoed $text {held_total}] held_total]
+    set total [dict get [printed $text {held_total}] held_total]
     set offset [expr {$total - [tcl::mathop::+ {*}$units]}]
     set transistor_output [loaded_codes $text $codes]
 
@@ -280,7 +280,10 @@ proc model::main {} {
         [file join $benches fixture.inc] [file join $benches stimulus settle.inc] \
         [file join $benches model_delay.inc]]
     set text [ngspice $folder $deck delay.log]
-    set delays [echoed $text {strobe_ns release_ns string_ns up_10_90_ns down_10_90_ns}]
+    set delays [dict create]
+    dict for {name seconds} [printed $text {strobe release string up_10_90 down_10_90}] {
+        dict set delays ${name}_ns [expr {$seconds * 1e9}]
+    }
 
     # The load pole is the model's own, so the cell's time constant is what
     # remains of the 10% to 90% time of the step once the pole is taken out.

@@ -69,9 +69,11 @@ The frontend logic is also written as synthesizable SystemVerilog
 keep the transistor frontend. The RTL gave the same column and row lines as
 the transistor frontend for all 256 codes of the frontend bench at tt
 (`signoff sim signoff/myscad.toml frontend --corner tt`, 2026-12-24), and
-`tests/blocks.tcl` repeats that comparison at each corner in CI. Its benches ran outside the CI run above, as
-`make logic-bench` and `make flow-bench` on 2026-12-24, and the sign-off runs
-both as command benches with no corner.
+`tests/blocks.tcl` repeats that comparison at each corner in CI. The logic
+and flow rows below come from the second clean-clone CI run of 2026-12-24,
+which ran both as command benches with no corner and ended `SIGNOFF OPEN`
+with only the model rows open; the whole-DAC rows of that run repeated the
+table above.
 
 | Row | Figure | Limit | Value | Source |
 |---|---|---|---|---|
