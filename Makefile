@@ -75,6 +75,7 @@ tests:
 	$(TCLSH) tests/linearity.test || status=1; \
 	$(TCLSH) tests/frontend_rtl.test || status=1; \
 	$(TCLSH) tests/model.test || status=1; \
+	$(TCLSH) tests/model_bench.test || status=1; \
 	$(TCLSH) tests/flow.test || status=1; \
 	$(TCLSH) tests/dsr_quiet.tcl & quiet=$$!; \
 	BLOCK_JOBS=4 $(TCLSH) tests/blocks.tcl || status=1; \

@@ -16,11 +16,12 @@ VDVDD  dvdd   0  {dvdd}
 
 * The measures stand outside a control section: in an included file the kit's
 * HSPICE mode reads "$" as the start of a comment.
-.tran 0.1n 325n 0 0.1n
+.tran 1n 325n
 
-* strobe at the rising edge that loads 255, release at the next falling edge
-.meas tran strobe  trig v(clk) val={0.5*dvdd} rise=3 targ v(xdac.stb) val={0.5*dvdd} rise=3
-.meas tran release trig v(clk) val={0.5*dvdd} fall=3 targ v(xdac.stb) val={0.5*dvdd} fall=3
+* strobe at the rising edge that loads 255 (125 ns), release at the next
+* falling edge; reset holds the strobe on until 101 ns
+.meas tran strobe  trig v(clk) val={0.5*dvdd} rise=1 td=120n targ v(xdac.stb) val={0.5*dvdd} rise=1 td=120n
+.meas tran release trig v(clk) val={0.5*dvdd} fall=1 td=140n targ v(xdac.stb) val={0.5*dvdd} fall=1 td=140n
 
 * data at the pin to the last cell's string node, 90% of its swing
 .meas tran string  trig v(d7) val={0.5*dvdd} rise=1 targ v(xdac.xarray.xt33.xr3_node2) val={0.1*dvdd} fall=1

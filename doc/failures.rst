@@ -188,6 +188,19 @@ would take about 40 minutes a run, against nine runs in CI. Smoother code
 sources and more Newton iterations did not help, and a transient staircase
 cost about 12 s a code. The bench now reads the 255 cascode currents at one
 operating point at code 255, by their names in the extracted tile, and takes
-the 16 loaded codes as operating points of their own in the same run. That
-form has not been run yet, and the bench is not listed in the sign-off until
-it has.
+the 16 loaded codes as operating points of their own in the same run; that
+run took 79 s at slow.
+
+14. Control sections in included files
+--------------------------------------
+
+The first runs of that form left every loaded code at full scale: each
+``alter vcode dc = $code`` failed with "no assignment found", and the bench
+read the failure as a pass, because its error pattern used ``\b``, which a
+Tcl regular expression takes as a backspace. The kit's HSPICE mode reads "$"
+as the start of a comment in an included file, so the control section now
+stands in the deck that the bench writes, the delay measures stand outside a
+control section, and the pattern uses ``\y``. The same runs read the strobe
+delay as 103 ns, two clock periods late, since reset holds the strobe on and
+the measure counted edges from the start; the strobe and release measures
+now start after reset.

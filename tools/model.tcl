@@ -90,7 +90,7 @@ proc model::cascodes {cells} {
     set channel [open $cells r]
     set text [read $channel]
     close $channel
-    if {![regexp -nocase {\n\.subckt tile .*?\n\.ends} $text tile]} {
+    if {![regexp -nocase {(?:^|\n)\.subckt tile .*?\n\.ends} $text tile]} {
         fail "$cells holds no tile"
     }
 
@@ -102,7 +102,7 @@ proc model::cascodes {cells} {
         }
         dict set names $row$column [string tolower $device]
     }
-    set schematic [regexp -nocase {\n\.subckt unit_cell } $text]
+    set schematic [regexp -nocase {(?:^|\n)\.subckt unit_cell } $text]
     if {!$schematic && [dict size $names] != 16} {
         fail "the extracted tile shows [dict size $names] cascodes, not 16"
     }
@@ -336,8 +336,11 @@ proc model::main {} {
     }
 }
 
-if {[catch {model::main} message]} {
-    puts stderr "model: $message"
-    exit 1
+if {[info exists ::argv0]
+        && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+    exit 0
 }
-exit 0
