@@ -39,7 +39,7 @@ MAGIC    ?= magic
 KLAYOUT  ?= klayout
 MAGICRC  := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout tile-plot
+.PHONY: layout tile-plot plots
 
 layout:
 	@mkdir -p build
@@ -50,6 +50,16 @@ layout:
 
 tile-plot: layout
 	$(KLAYOUT) -zz -r layout/plot.py
+
+# Datasheet plots from the converter's last sign-off run, outside CI; the
+# plotting packages go into a virtual environment under build/.
+PLOT_RUN   ?= build/signoff/myscad/spec
+PLOT_LABEL ?= last sign-off run
+
+plots:
+	test -x build/plot-venv/bin/python || python3 -m venv build/plot-venv
+	build/plot-venv/bin/pip install -q matplotlib numpy
+	build/plot-venv/bin/python tools/plots.py $(PLOT_RUN) "$(PLOT_LABEL)"
 
 # ------------------------------------------------------------------------------
 # Main job

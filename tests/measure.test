@@ -208,7 +208,9 @@ test supply-1.2 {avdd range under 0.2 V} -body {
 # 1.8 V at 1 mA and 1.75 V at 0.5 mA, plus 36 pJ and 35 pJ in five periods.
 test power-1.1 {mean between clock edges over uneven steps} -body {
     figures power power_a
-} -match figures -result [list total_mw [expr {1.8 + 0.875 + 71e-12 / 250e-9 * 1e3}]]
+} -match figures -result [list total_mw [expr {1.8 + 0.875 + 71e-12 / 250e-9 * 1e3}] \
+                              avdd_mw  [expr {1.8 + 36e-12 / 250e-9 * 1e3}] \
+                              dvdd_mw  [expr {0.875 + 35e-12 / 250e-9 * 1e3}]]
 
 # ------------------------------------------------------------------------------
 # onehot

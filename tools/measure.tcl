@@ -499,19 +499,26 @@ proc measure::power {path} {
         fail "fewer than two rising clk edges after rst_n goes high"
     }
 
-    # trapezoids
-    set power [lmap analog [dict get $wave avdd] analog_current [dict get $wave i_avdd] \
-                    digital [dict get $wave dvdd] digital_current [dict get $wave i_dvdd] {
-        expr {$analog * $analog_current + $digital * $digital_current}
-    }]
-    set energy 0.0
-    set points [window $times $power $start $stop]
-    foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
-        lassign $left t0 p0
-        lassign $right t1 p1
-        set energy [expr {$energy + ($p0 + $p1) / 2.0 * ($t1 - $t0)}]
+    # trapezoids, each supply alone
+    set energies {}
+    foreach supply {avdd dvdd} {
+        set power [lmap voltage [dict get $wave $supply] current [dict get $wave i_$supply] {
+            expr {$voltage * $current}
+        }]
+        set energy 0.0
+        set points [window $times $power $start $stop]
+        foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
+            lassign $left t0 p0
+            lassign $right t1 p1
+            set energy [expr {$energy + ($p0 + $p1) / 2.0 * ($t1 - $t0)}]
+        }
+        lappend energies $energy
     }
-    return [list total_mw [expr {$energy / ($stop - $start) * 1e3}]]
+    lassign $energies analog digital
+    set span [expr {($stop - $start) / 1e3}]
+    return [list total_mw [expr {($analog + $digital) / $span}] \
+                 avdd_mw  [expr {$analog / $span}] \
+                 dvdd_mw  [expr {$digital / $span}]]
 }
 
 # code and high column and row lines of each period after reset, read just
