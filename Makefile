@@ -11,7 +11,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := spice/array.spice spice/frontend.spice benches/units.sp \
              $(wildcard benches/stimulus/*.inc)
 
-.PHONY: all build function check tests signoff logic-bench flow-bench tolerance cost crossings clean
+.PHONY: all build function check tests signoff logic-bench flow-bench tolerance cost timing \
+        dsr-sweep crossings clean
 
 all: function
 
@@ -51,15 +52,18 @@ layout:
 tile-plot: layout
 	$(KLAYOUT) -zz -r layout/plot.py
 
-# Datasheet plots from the converter's last sign-off run, outside CI; the
+# Datasheet plots from the last sign-off run and supply sweep, outside CI; the
 # plotting packages go into a virtual environment under build/.
-PLOT_RUN   ?= build/signoff/myscad/spec
-PLOT_LABEL ?= last sign-off run
+PLOT_RUN    ?= build/signoff/myscad/spec
+PLOT_LABEL  ?= last sign-off run
+SWEEP_RUN   ?= build/sweeps/dsr/spec
+SWEEP_LABEL ?= last make dsr-sweep
 
 plots:
 	test -x build/plot-venv/bin/python || python3 -m venv build/plot-venv
 	build/plot-venv/bin/pip install -q matplotlib numpy
-	build/plot-venv/bin/python tools/plots.py $(PLOT_RUN) "$(PLOT_LABEL)"
+	build/plot-venv/bin/python tools/plots.py $(PLOT_RUN) "$(PLOT_LABEL)" \
+	    $(SWEEP_RUN) "$(SWEEP_LABEL)"
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -135,6 +139,30 @@ cost:
 	@mkdir -p $(STUDY)
 	@printf "settle tt 4e-4\nsettle slow 4e-4\n" | xargs -P 2 -L 1 $(STUDY_RUN); \
 	 status=$$?; cat $(STUDY)/settle_*.out; exit $$status
+
+# Timing: the settle bench with every bit 22, 18, 14 and 10 ns ahead of the
+# rising edge for the setup time and the clock-to-output delay, and the
+# function bench with the data changing 0.05, 0.25, 0.5 and 1 ns after the
+# edge before for the hold time, at slow and fast. Supply rejection: code 128
+# with DVDD ripple at 2, 4, 7, 10, 14 and 19 periods in 39 clock periods,
+# 1.03 to 9.74 MHz, at tt. Each whole-DAC run holds about 3 GB.
+
+SWEEPS := build/sweeps
+
+timing: build
+	@mkdir -p $(SWEEPS)
+	$(SIGNOFF) sim signoff/myscad.toml settle --corner slow,fast --at data_ns=3,7,11,15 \
+	    -j $(JOBS) --out $(SWEEPS)/setup > $(SWEEPS)/setup.out 2>&1; \
+	 status=$$?; cat $(SWEEPS)/setup.out; exit $$status
+	$(SIGNOFF) sim signoff/myscad.toml function --corner slow,fast --at data_ns=-24.95,-24.75,-24.5,-24 \
+	    -j $(JOBS) --out $(SWEEPS)/hold > $(SWEEPS)/hold.out 2>&1; \
+	 status=$$?; cat $(SWEEPS)/hold.out; exit $$status
+
+dsr-sweep: build
+	@mkdir -p $(SWEEPS)
+	$(SIGNOFF) sim signoff/myscad.toml dsr_sweep --corner tt --at ripple_periods=2,4,7,10,14,19 \
+	    -j $(JOBS) --out $(SWEEPS)/dsr > $(SWEEPS)/dsr.out 2>&1; \
+	 status=$$?; cat $(SWEEPS)/dsr.out; exit $$status
 
 # Crossings: each block's shortest bench at the crossings of the supply,
 # temperature and passive ranges. The units bench reads the schematic's

@@ -13,7 +13,10 @@ MYSCAD function bench -- 16 codes after reset
 .include "../spice/array.spice"
 .include "../spice/dac.spice"
 
-.param reset_periods=2 data_high_ns=2 data_low_ns=2
+* The timing sweep moves data_ns to just behind the rising edge before, where
+* the hold time is measured.
+.param reset_periods=2 data_ns=2
+.param data_high_ns={data_ns} data_low_ns={data_ns}
 
 VAVDD  avdd   0  {vdd}
 VDVDD  dvdd   0  {dvdd}

@@ -13,7 +13,10 @@ MYSCAD settle bench -- code 0 to 255 and back
 .include "../spice/array.spice"
 .include "../spice/dac.spice"
 
-.param reset_periods=2 data_high_ns=2 data_low_ns=2
+* Every bit changes 22 ns before the rising edge, the stated setup time, so the
+* strings are still moving where the datasheet allows it.
+.param reset_periods=2 data_ns=3
+.param data_high_ns={data_ns} data_low_ns={data_ns}
 
 VAVDD  avdd   0  {vdd}
 VDVDD  dvdd   0  {dvdd}

@@ -107,11 +107,18 @@ test function-1.7 {command line prints name = number} -body {
 
 test settle-1.1 {tails above and below the band, fall slower} -body {
     figures settle settle_a
-} -match figures -result [list up_ns [expr {12 + 4 / 1.5}] down_ns 24.0]
+} -match figures -result [list up_ns [expr {12 + 4 / 1.5}] down_ns 24.0 \
+    delay_up_ns 1.5 delay_down_ns 1.5]
 
 test settle-1.2 {exit at a later clock edge of the run, rise slower} -body {
     figures settle settle_b
-} -match figures -result [list up_ns 50.875 down_ns [expr {1 + 254.5 / 255}]]
+} -match figures -result [list up_ns 50.875 down_ns [expr {1 + 254.5 / 255}] \
+    delay_up_ns 1.5 delay_down_ns 1.5]
+
+test settle-1.4 {rise held back to half the step at 2 ns, fall at 1.5 ns} -body {
+    figures settle settle_c
+} -match figures -result [list up_ns [expr {2 + 127 / 63.75}] \
+    down_ns [expr {1 + 254.5 / 255}] delay_up_ns 2.0 delay_down_ns 1.5]
 
 test settle-1.3 {fall from 255 to 0 absent} -body {
     figures settle settle_no_fall

@@ -326,13 +326,31 @@ proc measure::function {path} {
     return [list error_lsb $worst lsb_ua [expr {$lsb * 1e6}] codes [llength $judged]]
 }
 
+# The delay is the first crossing of the level halfway between the settled
+# outputs before and after the step.
+proc measure::half_step {points from to} {
+    set half [expr {($from + $to) / 2.0}]
+    set sign [expr {$to > $from ? 1 : -1}]
+    lassign [lindex $points 0] t0 v0
+    foreach point [lrange $points 1 end] {
+        lassign $point t1 v1
+        if {$sign * ($v1 - $half) >= 0 && $sign * ($v0 - $half) < 0} {
+            return [expr {$t0 + ($half - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    fail "the output never crosses half of the step"
+}
+
 proc measure::settle {path} {
     set recorded [code_steps $path]
     dict with recorded {}
 
     set results {}
-    foreach {name old new} {up_ns 0 255 down_ns 255 0} {
-        set run    [lindex [transition $runs $old $new] 1]
+    set delays  {}
+    foreach {name old new} {up 0 255 down 255 0} {
+        lassign [transition $runs $old $new] old_run run
         set edge   [dict get [lindex $periods [dict get $run first]] start]
         set stop   [dict get [lindex $periods [dict get $run last]] strobe]
         set final  [settled $periods $run]
@@ -355,9 +373,12 @@ proc measure::settle {path} {
             set bound [expr {$v > $upper ? $upper : $lower}]
             set leave [expr {$t + ($bound - $v) / ($v1 - $v) * ($t1 - $t)}]
         }
-        lappend results $name [expr {($leave - $edge) * 1e9}]
+        lappend results ${name}_ns [expr {($leave - $edge) * 1e9}]
+
+        set cross [half_step $points [settled $periods $old_run] $final]
+        lappend delays delay_${name}_ns [expr {($cross - $edge) * 1e9}]
     }
-    return $results
+    return [concat $results $delays]
 }
 
 proc measure::glitch {path} {

@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
 # plots.py -- datasheet plots from a sign-off run
 # ------------------------------------------------------------------------------
-# Run by make plots as: python plots.py RUN_FOLDER LABEL, where RUN_FOLDER is
-# the spec folder of a sign-off run of signoff/myscad.toml and LABEL names
-# that run in each title.
+# Run by make plots as: python plots.py RUN_FOLDER LABEL SWEEP_FOLDER
+# SWEEP_LABEL. RUN_FOLDER is the spec folder of a sign-off run of
+# signoff/myscad.toml, SWEEP_FOLDER that of make dsr-sweep, and each label
+# names its run in the titles.
 
 import math
 import os
@@ -126,10 +127,55 @@ def waveform(run, bench, corner, start_ns, stop_ns, title, name, label, out):
     save(fig, os.path.join(out, name))
 
 
+# ------------------------------------------------------------------------------
+# Extracted tile: supply rejection against ripple frequency
+# ------------------------------------------------------------------------------
+
+def printed(path, name):
+    if not os.path.isfile(path):
+        fail(f"no file {path}")
+    found = []
+    with open(path) as lines:
+        for line in lines:
+            words = line.split()
+            if len(words) == 3 and words[0] == name and words[1] == "=":
+                found.append(float(words[2]))
+    if len(found) != 1:
+        fail(f"{path}: {len(found)} lines print {name}")
+    return found[0]
+
+
+def supply_sweep(sweep, label, out):
+    folder = os.path.join(sweep, "dsr_sweep")
+    if not os.path.isdir(folder):
+        fail(f"no folder {folder}")
+    points = []
+    for run in sorted(os.listdir(folder)):
+        prefix = "tt_ripple_periods_"
+        if not run.startswith(prefix):
+            continue
+        periods = float(run[len(prefix):])
+        megahertz = periods / (39 * 50e-9) / 1e6
+        points.append((megahertz, printed(os.path.join(folder, run, "post.log"), "ripple_lsb")))
+    if len(points) < 2:
+        fail(f"{folder} holds fewer than two ripple frequencies")
+    points.sort()
+    fig, axis = figure()
+    axis.plot([p[0] for p in points], [p[1] for p in points], marker="o", linewidth=0.8)
+    axis.axhline(0.25, color="black", linestyle="--", linewidth=0.6, label="limit at 1 MHz")
+    axis.legend(loc="upper left")
+    axis.set_ylim(bottom=0)
+    axis.set_xlabel("DVDD ripple frequency (MHz), 50 mV amplitude")
+    axis.set_ylabel("output ripple, peak to peak (LSB)")
+    axis.set_title(f"Supply rejection at code 128, extracted tile, tt ({label})")
+    axis.grid(linewidth=0.3)
+    save(fig, os.path.join(out, "dsr_sweep.png"))
+
+
 def main():
-    if len(sys.argv) != 3:
-        fail("usage: python plots.py RUN_FOLDER LABEL")
-    run, label = sys.argv[1], sys.argv[2]
+    if len(sys.argv) != 5:
+        fail("usage: python plots.py RUN_FOLDER LABEL SWEEP_FOLDER SWEEP_LABEL")
+    run, label, sweep, sweep_label = sys.argv[1:]
     out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "doc")
     linearity(run, label, out)
     spectrum(run, label, out)
@@ -137,6 +183,7 @@ def main():
              "settle.png", label, out)
     waveform(run, "glitch", "slow_skew_ns_5", 100, 300, "Codes 127, 128, 63 and 64, D[7:4] 5 ns late",
              "glitch.png", label, out)
+    supply_sweep(sweep, sweep_label, out)
 
 
 if __name__ == "__main__":

@@ -308,6 +308,10 @@ namespace eval waveforms {
         codes {0 0 0 0 255 255 255 0 0 0 128}
         bumps {{5 0 0} {5 0.5 0.8} {5 1.5 0}}
     }
+    dict set cases settle_c {
+        codes {0 0 0 0 255 255 255 0 0 0 128}
+        bumps {{4 1.0 0} {4 2.0 -127.5} {4 4.0 0}}
+    }
     dict set cases settle_no_fall {
         codes {0 0 0 0 255 255 255 128}
     }
