@@ -251,6 +251,10 @@ makes.
      - operating points
      - 3
      - the extracted tile alone, each cell on through its own string
+   * - model
+     - 17 operating points and 6.5
+     - 9, and 9 again for its fault
+     - whole DAC, then the model in Icarus, three seeds at each corner
 
 The CI run of 2026-12-24 on the commit that brought the extracted tile into
 every whole-DAC bench (``.ci/run`` on a clean clone with an empty HOME, six
@@ -266,5 +270,15 @@ schematic tile took 26 minutes; the whole rise from it was not split between
 the tile, the new benches and the load of the machine. A second clean-clone
 run, with the logic bench, the OpenROAD flow of the logic and three planted
 faults added, took 62 minutes: the converter's sign-off took 2,804 s and its
-faults check 56 s, and the tile's faults check 9 s. CI prints its time at
-its end.
+faults check 56 s, and the tile's faults check 9 s.
+
+The CI run of commit 24bce69 on 2026-12-24, with the model bench and its
+planted fault added, took 118 minutes, two inside the limit. Drawing the
+tile, the netlists and the project's own tests took about 15 minutes, the
+converter's rows 3,878 s and its faults check 2,232 s, and the tile's
+sign-off about a minute. The model bench's ngspice runs took 92 to 348 s for
+the 17 operating points and 194 to 241 s for the transient, about 8 minutes a
+run. The faults check gives each of the three faults a third of the six
+jobs, so the nine model runs of the array fault ran two at a time and set
+its length. The eight ramp runs took 1,058 to 1,120 s each. CI prints its time
+at its end.

@@ -82,7 +82,7 @@ def linearity(run, label, out):
     bottom.set_ylabel("INL (LSB)")
     bottom.set_xlabel("code")
     top.legend(loc="upper right", ncol=3)
-    top.set_title(f"Model, endpoint DNL and INL, first seed at each corner ({label})")
+    top.set_title(f"Model, endpoint DNL and INL, first seed at each corner\n{label}")
     for axis in (top, bottom):
         axis.grid(linewidth=0.3)
     save(fig, os.path.join(out, "model_linearity.png"))
@@ -103,7 +103,7 @@ def spectrum(run, label, out):
     axis.set_ylim(-120, 5)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBc")
-    axis.set_title(f"Model, 1.001 MHz full-scale sine at 20 MS/s, {count} samples, tt ({label})")
+    axis.set_title(f"Model, 1.001 MHz full-scale sine at 20 MS/s, {count} samples, tt\n{label}")
     axis.grid(linewidth=0.3)
     save(fig, os.path.join(out, "model_spectrum.png"))
 
@@ -121,8 +121,8 @@ def waveform(run, bench, corner, start_ns, stop_ns, title, name, label, out):
     fig, axis = figure()
     axis.plot([p[0] for p in points], [p[1] for p in points], linewidth=0.8)
     axis.set_xlabel("time (ns)")
-    axis.set_ylabel("load voltage drop (mV = LSB)")
-    axis.set_title(f"{title}, extracted tile, {corner} ({label})")
+    axis.set_ylabel("IOUT x 250 ohm (mV)")
+    axis.set_title(f"{title}, extracted tile, {corner.split('_')[0]}\n{label}")
     axis.grid(linewidth=0.3)
     save(fig, os.path.join(out, name))
 
@@ -167,7 +167,7 @@ def supply_sweep(sweep, label, out):
     axis.set_ylim(bottom=0)
     axis.set_xlabel("DVDD ripple frequency (MHz), 50 mV amplitude")
     axis.set_ylabel("output ripple, peak to peak (LSB)")
-    axis.set_title(f"Supply rejection at code 128, extracted tile, tt ({label})")
+    axis.set_title(f"Supply rejection at code 128, extracted tile, tt\n{label}")
     axis.grid(linewidth=0.3)
     save(fig, os.path.join(out, "dsr_sweep.png"))
 
@@ -181,7 +181,7 @@ def main():
     spectrum(run, label, out)
     waveform(run, "settle", "slow", 100, 425, "Code 0 to 255 at 125 ns and back at 275 ns",
              "settle.png", label, out)
-    waveform(run, "glitch", "slow_skew_ns_5", 100, 300, "Codes 127, 128, 63 and 64, D[7:4] 5 ns late",
+    waveform(run, "glitch", "slow_skew_ns_5", 200, 300, "Code 127 to 128 at 225 ns, D[7:4] 5 ns late",
              "glitch.png", label, out)
     supply_sweep(sweep, sweep_label, out)
 

@@ -40,68 +40,85 @@ all 16 tile positions of every whole-DAC bench.
 
 ## 2. Results
 
-The figures below come from the CI run of 2026-12-24 (`.ci/run` on a clean
-clone, `signoff run signoff/myscad.toml`), which ended `SIGNOFF OPEN` with
-every row below met. In every whole-DAC bench the tile is the extracted layout
-in all 16 positions, while the frontend, the side strings and the bias are
-schematic transistors with estimated wire loads; the source column says
-"extracted tile" for those rows. The start-up row simulates the bias alone,
-which is schematic. Each row holds at every corner listed, and the worst value
-is the one judged.
+The figures below come from the CI run of commit 24bce69 on 2026-12-24
+(`.ci/run` on a clean clone with an empty HOME), in which `signoff run
+signoff/myscad.toml` ended `SIGNOFF PASS` with every row met and nothing in
+`signoff/pending`. "Extracted tile" means the whole converter as transistors
+with the drawn tile extracted in all 16 positions, and the frontend, the side
+strings and the bias as schematic transistors with estimated wire loads. The
+start-up row simulates the bias alone. "Model" means the real-number model
+fed by that corner's own simulation of the same converter, and for the rows
+with three fixed seeds the worst seed is given. The datasheet
+(`doc/datasheet.rst`) holds the same table with the timing, power and plots.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| function_tt, function | function.error_lsb | 1.0 LSB | 0.053 | 0.042 | 0.066 | extracted tile |
+| function_tt, function | function.error_lsb | 1 LSB | 0.053 | 0.042 | 0.066 | extracted tile |
 | settling_rise | settle.up_ns | 40 ns | 34.9 | 34.5 | 36.3 | extracted tile |
-| settling_fall | settle.down_ns | 40 ns | 10.8 | 12.4 | 10.2 | extracted tile |
-| glitch_127_128 (skew_ns -5, 5) | glitch.band_127_128_lsb | 0.5 LSB | 0.036, 0.036 | 0.027, 0.027 | 0.034, 0.034 | extracted tile |
-| glitch_63_64 (skew_ns -5, 5) | glitch.band_63_64_lsb | 0.5 LSB | 0.021, 0.021 | 0.015, 0.015 | 0.021, 0.021 | extracted tile |
-| transfer (eight eighths) | ramp.min_step_lsb | 0 LSB or more | 0.9991 | | | extracted tile |
+| settling_fall | settle.down_ns | 40 ns | 10.8 | 12.4 | 10.1 | extracted tile |
+| glitch_127_128, skew_ns -5 and 5 | glitch.band_127_128_lsb | 0.5 LSB | 0.036, 0.036 | 0.027, 0.027 | 0.034, 0.034 | extracted tile |
+| glitch_63_64, skew_ns -5 and 5 | glitch.band_63_64_lsb | 0.5 LSB | 0.021, 0.021 | 0.015, 0.015 | 0.021, 0.021 | extracted tile |
+| transfer, eight eighths | ramp.min_step_lsb | 0 LSB or more | 0.9991 |  |  | extracted tile |
 | digital_supply_rejection | dsr.ripple_lsb | 0.25 LSB | 0.044 | 0.047 | 0.044 | extracted tile |
 | analog_supply | supply.fullscale_shift_lsb | 0.5 LSB | 0.085 | 0.068 | 0.107 | extracted tile |
-| bias_startup (ramp_us 1, 100) | startup.fullscale_error_lsb | 0.5 LSB | 0.0001, 0.0001 | 0.043, 0.0001 | 0.0001, 0.0001 | schematic |
-| power | power.total_mw | 5 mW | 3.22 | | | extracted tile |
-| settling_rise_stretch | settle.up_ns | 20 ns (stretch) | 34.9 | 34.5 | 36.3 | extracted tile, missed |
-| settling_fall_stretch | settle.down_ns | 20 ns (stretch) | 10.8 | 12.4 | 10.2 | extracted tile |
-
-The frontend logic is also written as synthesizable SystemVerilog
-(`rtl/frontend.sv`), the view for the SoC team's flow; the whole-DAC benches
-keep the transistor frontend. The RTL gave the same column and row lines as
-the transistor frontend for all 256 codes of the frontend bench at tt
-(`signoff sim signoff/myscad.toml frontend --corner tt`, 2026-12-24), and
-`tests/blocks.tcl` repeats that comparison at each corner in CI. The logic
-and flow rows below come from the second clean-clone CI run of 2026-12-24,
-which ran both as command benches with no corner and ended `SIGNOFF OPEN`
-with only the model rows open; the whole-DAC rows of that run repeated the
-table above.
-
-| Row | Figure | Limit | Value | Source |
-|---|---|---|---|---|
-| logic_bench | logic.failures | 0 | 0 | RTL and model in Icarus, 2,313 codes |
-| logic_reset | logic.unknown_outputs | 0 | 0 | RTL in Icarus |
-| flow_violations | flow.violations | 0 | 0 | OpenROAD, sky130hd, 198 cells |
-| flow_setup_slow, flow_hold_slow | flow.setup_slack_slow_ns, flow.hold_slack_slow_ns | 0 ns or more | 0.143, 0.396 | ss_n40C_1v60 with 5% derate |
-| flow_setup_fast, flow_hold_fast | flow.setup_slack_fast_ns, flow.hold_slack_fast_ns | 0 ns or more | 2.808, 0.011 | ff_n40C_1v95 with 5% derate |
-
-The flow's constraints give the code 22 ns of setup at the pins and the
-strings 18 ns beyond the lines, as the plan budgets them (`flow/constraint.sdc`).
+| bias_startup, ramp_us 1 and 100 | startup.fullscale_error_lsb | 0.5 LSB | 0.0001, 0.0001 | 0.043, 0.0001 | 0.0001, 0.0001 | schematic bias |
+| power | power.total_mw | 5 mW | 3.22 |  |  | extracted tile |
+| dnl, 3 seeds | model.dnl_lsb | 0.5 LSB | 0.040 | 0.044 | 0.036 | model |
+| inl, 3 seeds | model.inl_lsb | 1 LSB | 0.267 | 0.291 | 0.248 | model |
+| model_agreement, 3 seeds | model.agreement_lsb | 0.25 LSB | 0.027 | 0.025 | 0.025 | model against extracted tile |
+| logic_bench | logic.failures | 0 | 0 |  |  | RTL and model in Icarus |
+| logic_reset | logic.unknown_outputs | 0 | 0 |  |  | RTL in Icarus |
+| flow_violations | flow.violations | 0 | 0 |  |  | OpenROAD, sky130hd |
+| flow_setup_slow, flow_hold_slow | flow.setup_slack_slow_ns, flow.hold_slack_slow_ns | 0 ns or more |  | 0.143, 0.396 |  | ss_n40C_1v60, 5% derate |
+| flow_setup_fast, flow_hold_fast | flow.setup_slack_fast_ns, flow.hold_slack_fast_ns | 0 ns or more |  |  | 2.808, 0.011 | ff_n40C_1v95, 5% derate |
+| settling_rise_stretch | settle.up_ns | 20 ns, stretch | 34.9 | 34.5 | 36.3 | extracted tile, missed |
+| settling_fall_stretch | settle.down_ns | 20 ns, stretch | 10.8 | 12.4 | 10.1 | extracted tile |
+| sfdr_stretch, 3 seeds | model.sfdr_dbc | 50 dBc or more, stretch | 64.4 | 63.7 | 65.1 | model |
 
 The rising step misses the 20 ns stretch row. The design review keeps the
 cause as finding R13 (`doc/design_review.rst`): the dip of VBN when the 255
-keepers release grew with the larger unit source, and the shielded tile
-loads the strobe lines more than their output stage was sized for. The mismatch runs of the unit currents, of the function bench
-and of the four extracted rows are in `doc/corners.rst`. The real-number
-model (`model/dac_model.sv`) is written and drives the logic bench, but the
-command bench that feeds it from each corner's simulations is not built yet,
-so its rows (dnl, inl, model_agreement, sfdr_stretch) and the planted fault
-that moves a model figure stand in `signoff/pending`. Three planted faults are
-listed: a slip in the bias start-up circuit (caught by bias_startup), one in
-the frontend RTL (caught by the logic bench) and one in the tile's layout
-script (caught by DRC). The tile's own sign-off (`signoff run signoff/tile.toml`)
-ended `SIGNOFF PASS` in the same run, with zero DRC errors, an LVS match, and
-a spread of its 16 unit currents of 0.003% against the 0.5% budget of the
-systematic gradient. The whole CI run took 63 minutes on the 8-core machine
-(`doc/accuracy.rst`, section 4).
+keepers release at the edge sets the rising step, not the strings. The
+mismatch runs of the unit currents, of the function bench and of the
+extracted rows without samples are in `doc/corners.rst`.
+
+The real-number model (`model/dac_model.sv`) takes its parameters from the
+model bench (`tools/model.tcl`), which runs once for each corner and fixed
+seed. In one ngspice run on one draw it reads the 255 unit currents by their
+cascodes in the extracted tile at code 255, with IOUT held at mid-scale, and
+the loaded output at the function bench's 16 codes. A second run gives the
+strobe, string and cell timing of a 0 to 255 step. The model then runs in
+Icarus for the transfer over all 256 codes and a 4,096-sample record of a
+1.001 MHz full-scale sine.
+
+The frontend logic is also written as synthesizable SystemVerilog
+(`rtl/frontend.sv`), the view for the SoC team's flow, while the whole-DAC
+benches keep the transistor frontend. `tests/blocks.tcl` holds the RTL's lines
+against the transistor frontend's one-hot table for all 256 codes at each
+corner. The flow's constraints give the code 22 ns of setup at the pins and
+the strings 18 ns beyond the lines, as the MYSCAD architecture, section 4,
+budgets them (`flow/constraint.sdc`).
+
+The code must be at the pins 22 ns before the rising edge and may change
+1 ns after it. The runs of `make timing` showed settling within 40 ns with
+only 10 ns of setup, and a hold time between 0.05 and 0.25 ns, at slow and
+fast. The delay from the rising edge to half of the full-scale step is 9.3 ns
+at tt and 11.3 ns at slow. The run of `make dsr-sweep` showed the output
+ripple from 50 mV on DVDD growing in proportion to its frequency, from
+0.046 LSB at 1.03 MHz to 0.469 LSB at 9.74 MHz (datasheet, section 6).
+
+Four planted faults are listed (`tests/faults/`), and the faults checks of
+the same run caught each of them. A slip in the bias start-up circuit moved
+bias_startup to 255 LSB at every corner, crossed column buses in the array
+netlist moved model_agreement to 4.0 LSB in all nine model runs, a wrong row
+index in the frontend RTL gave the logic bench 5,184 failures, and a narrowed
+string wire in the tile's layout script gave eight metal2 width errors in the
+tile's DRC. With the faults caught and nothing pending, `signoff run
+signoff/myscad.toml` ended `SIGNOFF PASS`. The tile's own sign-off (`signoff
+run signoff/tile.toml`) also ended `SIGNOFF PASS`, with zero DRC errors, an
+LVS match, and a spread of its 16 unit currents of 0.003% against the 0.5%
+budget of the systematic gradient. The whole CI run took 118 minutes on the
+8-core machine, two inside the 120-minute limit (`doc/accuracy.rst`,
+section 4).
 
 The block benches of the design review run through `signoff sim` in
 `tests/blocks.tcl` during `make check`, with the corner's models, passives,
@@ -115,6 +132,7 @@ simulate the extracted tile, the frontend and bias benches their schematics.
 | frontend | stb_lead_on_ns | 0.2 ns or more | 0.50 | 0.85 | 0.36 |
 | frontend | stb_lag_off_ns | 0.2 ns or more | 0.50 | 0.85 | 0.37 |
 | frontend | nonoverlap_ns | 0.3 ns or more | 0.65 | 0.86 | 0.47 |
+| frontend against rtl/frontend.sv | rtl_matches (of 256) | 256 | 256 | 256 | 256 |
 | bias | vbn_shift_uv | 85 uV or less | 7.9 | 8.8 | 18.7 |
 | feedthrough | max_lsb | 0.2 LSB or less | | 0.028 | 0.034 |
 | string | path_90_ns | 18 ns or less | | 12.3 | |
@@ -143,8 +161,9 @@ holds the RTL's lines against the table of each frontend run) and then
 `signoff run` on every configuration in `signoff/`. `.ci/run` installs
 what it uses and calls `make check`. Every bench, the block benches and the
 studies included, runs through `signoff sim` or `signoff run`. Outside CI,
-`make crossings`, `make tolerance`, `make cost` and `make tile-plot` run the
-studies recorded in `doc/`.
+`make crossings`, `make tolerance`, `make cost`, `make timing`, `make
+dsr-sweep`, `make tile-plot` and `make plots` run the studies and plots
+recorded in `doc/`.
 
 ## 4. Required tools
 
@@ -175,4 +194,4 @@ The project needs, on the machine:
 | `tests/` | tests of the measurement scripts, the model, the flow's report reading, the frontend bench, the dsr deck and the block benches; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`myscad.toml` for the converter, `tile.toml` for the drawn tile), the copy of the locked limits and the pending list |
 | `studies/` | the configuration of the crossings, kept out of the sign-off |
-| `doc/` | design review, accuracy and cost, corners and mismatch, failure notes, the tile's plot |
+| `doc/` | the datasheet and its plots, design review, accuracy and cost, corners and mismatch, failure notes |
