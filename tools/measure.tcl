@@ -327,20 +327,16 @@ proc measure::function {path} {
 }
 
 # The delay is the first crossing of the level halfway between the settled
-# outputs before and after the step.
+# outputs before and after the step; a falling step is negated for rising.
 proc measure::half_step {points from to} {
-    set half [expr {($from + $to) / 2.0}]
-    set sign [expr {$to > $from ? 1 : -1}]
-    lassign [lindex $points 0] t0 v0
-    foreach point [lrange $points 1 end] {
-        lassign $point t1 v1
-        if {$sign * ($v1 - $half) >= 0 && $sign * ($v0 - $half) < 0} {
-            return [expr {$t0 + ($half - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
-        }
-        set t0 $t1
-        set v0 $v1
+    set sign   [expr {$to > $from ? 1 : -1}]
+    set times  [lmap point $points {lindex $point 0}]
+    set values [lmap point $points {expr {$sign * [lindex $point 1]}}]
+    set crossings [rising $times $values [expr {$sign * ($from + $to) / 2.0}]]
+    if {![llength $crossings]} {
+        fail "the output never crosses half of the step"
     }
-    fail "the output never crosses half of the step"
+    return [lindex $crossings 0]
 }
 
 proc measure::settle {path} {

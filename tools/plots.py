@@ -16,8 +16,11 @@ import numpy
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-CORNERS = ("tt", "slow", "fast")
-LOAD_OHM = 250.0
+CORNERS       = ("tt", "slow", "fast")
+LOAD_OHM      = 250.0
+CLOCK_S       = 50e-9
+# clock periods of the sweep's record, as in benches/dsr_sweep.sp
+RECORD_CLOCKS = 39
 
 
 def fail(message):
@@ -149,13 +152,13 @@ def supply_sweep(sweep, label, out):
     folder = os.path.join(sweep, "dsr_sweep")
     if not os.path.isdir(folder):
         fail(f"no folder {folder}")
+    prefix = "tt_ripple_periods_"
     points = []
     for run in sorted(os.listdir(folder)):
-        prefix = "tt_ripple_periods_"
         if not run.startswith(prefix):
             continue
         periods = float(run[len(prefix):])
-        megahertz = periods / (39 * 50e-9) / 1e6
+        megahertz = periods / (RECORD_CLOCKS * CLOCK_S) / 1e6
         points.append((megahertz, printed(os.path.join(folder, run, "post.log"), "ripple_lsb")))
     if len(points) < 2:
         fail(f"{folder} holds fewer than two ripple frequencies")
