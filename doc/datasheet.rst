@@ -121,8 +121,9 @@ them.
 
 The settle bench changes every bit exactly 22 ns ahead of the rising edge, so
 its settling rows are judged at the stated setup time. The glitch bench
-changes its late bits 18 ns ahead of the edge and the others 23 ns ahead, so
-its late bits fall after the setup time as well.
+changes its late bits exactly 22 ns ahead of the edge and the others 5 ns
+earlier, 2 ns before the latch opens, so the skew that reaches the decoder
+while the latch is transparent is the most that the setup time allows.
 
 3.2 Measured timing
 ~~~~~~~~~~~~~~~~~~~

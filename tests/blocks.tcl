@@ -18,7 +18,7 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
 # ------------------------------------------------------------------------------
 # Runs and bounds
 # ------------------------------------------------------------------------------
-# bench        corners           figure             bound
+# bench/case   corners           figure             bound
 
 set bounds {
     frontend    {tt slow fast}    codes_onehot       {== 256}
@@ -29,11 +29,33 @@ set bounds {
     bias        {tt slow fast}    vbn_shift_uv       {<= 85}
     feedthrough {slow fast}       max_lsb            {<= 0.2}
     string      {slow}            path_90_ns         {<= 18}
+    glitch_d7   {slow}            band_127_128_lsb   {<= 0.5}
+    glitch_d7   {slow}            band_63_64_lsb     {<= 0.5}
+    glitch_d0   {slow}            band_127_128_lsb   {<= 0.5}
+    glitch_d0   {slow}            band_63_64_lsb     {<= 0.5}
+}
+
+# A case runs a bench at parameters of its deck. The glitch rows make D7 to D4
+# or D3 to D0 late together; these make one bit late alone, by 5 ns.
+# case        bench      parameters
+
+set cases {
+    glitch_d7   glitch     {skew_ns=5 late_mask=128}
+    glitch_d0   glitch     {skew_ns=5 late_mask=1}
+}
+
+proc bench_of {name} {
+    foreach {case bench parameters} $::cases {
+        if {$case eq $name} {
+            return [list $bench [concat {*}[lmap parameter $parameters {list --at $parameter}]]]
+        }
+    }
+    return [list $name {}]
 }
 
 # The whole-DAC runs go first, as they take longest.
 set runs {}
-foreach bench {feedthrough string frontend bias} {
+foreach bench {glitch_d7 glitch_d0 feedthrough string frontend bias} {
     foreach {name corners figure bound} $bounds {
         if {$name ne $bench} continue
         foreach corner $corners {
@@ -50,9 +72,11 @@ foreach bench {feedthrough string frontend bias} {
 
 proc launch {run} {
     global config base output
-    lassign $run bench corner
-    set folder  [file join $base ${bench}_$corner]
-    set channel [open |[list signoff sim $config $bench --corner $corner --out $folder 2>@1] r]
+    lassign $run name corner
+    lassign [bench_of $name] bench settings
+    set folder  [file join $base ${name}_$corner]
+    set channel [open |[list signoff sim $config $bench --corner $corner {*}$settings \
+        --out $folder 2>@1] r]
     fconfigure $channel -blocking 0
     set output($run) ""
     fileevent $channel readable [list collect $channel $run]
@@ -88,17 +112,18 @@ while {[llength $pending] || $running > 0} {
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-# signoff sim prints "BENCH CORNER: name=value, name=value" for each run.
+# signoff sim prints "BENCH CORNER: name=value, name=value" for each run, with
+# the parameters set by --at after the corner.
 
 proc figures {bench corner text} {
     global number
     set found {}
     foreach line [split $text \n] {
-        if {![string match "$bench $corner: *" $line]} continue
+        if {![regexp "^$bench ${corner}(?: \[^:\]*)?: (.*)\$" $line -> listed]} continue
         if {[llength $found]} {
             error "more than one line of figures"
         }
-        set items [split [string range $line [string length "$bench $corner: "] end] ,]
+        set items [split $listed ,]
         foreach item $items {
             set item [string trim $item]
             if {![regexp "^(\[A-Za-z_\]\[A-Za-z_0-9\]*)=($number)\$" $item -> name value]} {
@@ -127,7 +152,7 @@ foreach run $runs {
         incr failures
         continue
     }
-    if {[catch {figures $bench $corner $output($run)} values]} {
+    if {[catch {figures [lindex [bench_of $bench] 0] $corner $output($run)} values]} {
         puts "FAIL  $bench $corner: $values"
         incr failures
         continue

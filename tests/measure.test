@@ -128,21 +128,56 @@ test settle-1.3 {fall from 255 to 0 absent} -body {
 # glitch
 # ------------------------------------------------------------------------------
 
-test glitch-1.1 {above the band at 127/128, below at 63/64} -body {
+# Case a: a bump before the opening edge is ignored, one with the clock low
+# before the loading edge counts, and so does an offset held up to that edge.
+test glitch-1.1 {127 to 128 worse than back, 64 to 63 worse than up} -body {
     figures glitch glitch_a
-} -match figures -result {band_127_128_lsb 1.25 band_63_64_lsb 0.75}
+} -match figures -result {
+    band_127_128_lsb 1.5 band_63_64_lsb 1.0
+    band_127_128_rising_lsb 1.5 band_128_127_lsb 0.6
+    band_63_64_rising_lsb 0.7 band_64_63_lsb 1.0
+}
 
-test glitch-1.2 {below the band at 127/128, above at 63/64} -body {
+test glitch-1.2 {128 to 127 worse than up, 63 to 64 worse than back} -body {
     figures glitch glitch_b
-} -match figures -result {band_127_128_lsb 0.6 band_63_64_lsb 1.1}
+} -match figures -result {
+    band_127_128_lsb 1.2 band_63_64_lsb 0.9
+    band_127_128_rising_lsb 0.35 band_128_127_lsb 1.2
+    band_63_64_rising_lsb 0.9 band_64_63_lsb 0.45
+}
 
-test glitch-1.3 {excursion inside the band} -body {
+# 128 is held one period, so the latch opens to 127 before its window closes.
+test glitch-1.3 {clock low after loading 128 counts both ways} -body {
+    figures glitch glitch_overlap
+} -match figures -result {
+    band_127_128_lsb 1.2 band_63_64_lsb 0.0
+    band_127_128_rising_lsb 1.2 band_128_127_lsb 1.2
+    band_63_64_rising_lsb 0.0 band_64_63_lsb 0.0
+}
+
+test glitch-1.4 {excursion inside the band} -body {
     figures glitch glitch_quiet
-} -match figures -result {band_127_128_lsb 0.0 band_63_64_lsb 0.0}
+} -match figures -result {
+    band_127_128_lsb 0.0 band_63_64_lsb 0.0
+    band_127_128_rising_lsb 0.0 band_128_127_lsb 0.0
+    band_63_64_rising_lsb 0.0 band_64_63_lsb 0.0
+}
 
-test glitch-1.4 {transition 63 to 64 absent} -body {
+test glitch-1.5 {transition 63 to 64 absent} -body {
     figures glitch glitch_no_63
 } -returnCodes error -match glob -result {*code 64 directly follows a run of code 63*}
+
+test glitch-1.6 {transition 128 to 127 absent} -body {
+    figures glitch glitch_no_fall
+} -returnCodes error -match glob -result {*code 127 directly follows a run of code 128*}
+
+test glitch-1.7 {no clock column} -body {
+    figures glitch glitch_no_clock
+} -returnCodes error -match glob -result {*missing column clk}
+
+test glitch-1.8 {command line prints the locked names first} -body {
+    lrange [run glitch [case_path glitch_b]] 0 1
+} -result [list 0 "band_127_128_lsb = 1.2\nband_63_64_lsb = 0.9\nband_127_128_rising_lsb = 0.35\nband_128_127_lsb = 1.2\nband_63_64_rising_lsb = 0.9\nband_64_63_lsb = 0.45\n"]
 
 # ------------------------------------------------------------------------------
 # ramp

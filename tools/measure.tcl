@@ -377,28 +377,55 @@ proc measure::settle {path} {
     return [concat $results $delays]
 }
 
-proc measure::glitch {path} {
-    set recorded [code_steps $path]
-    dict with recorded {}
+# The band of a carry opens at the falling clk edge that opens the latch to
+# the new code and closes at the sample point of the period that loads it, so
+# the strings' movement under skewed bits is inside it. The old level is read
+# at the strobe offset before that falling edge, before the latch passes any
+# bit of the new code. A code held for one period shares its clock-low half
+# with the band of the carry that follows it.
+proc measure::carry_band {times current periods runs falls old new} {
+    variable strobe_offset
 
-    set results {}
-    foreach {name old new} {band_127_128_lsb 127 128 band_63_64_lsb 63 64} {
-        lassign [transition $runs $old $new] old_run new_run
-        set y_old [settled $periods $old_run]
-        set y_new [settled $periods $new_run]
-        set lower [expr {min($y_old, $y_new)}]
-        set upper [expr {max($y_old, $y_new)}]
-        set start [dict get [lindex $periods [dict get $old_run last]] strobe]
-        set stop  [dict get [lindex $periods [dict get $new_run last]] strobe]
+    lassign [transition $runs $old $new] old_run new_run
+    set loading [lindex $periods [dict get $new_run first]]
+    set opening [lindex $falls [lsearch -bisect -real $falls [dict get $loading start]]]
+    set y_old   [value_at $times $current [expr {$opening - $strobe_offset}]]
+    set y_new   [settled $periods $new_run]
+    set lower   [expr {min($y_old, $y_new)}]
+    set upper   [expr {max($y_old, $y_new)}]
 
-        set worst 0.0
-        foreach point [window $times $current $start $stop] {
-            set v [lindex $point 1]
-            set worst [expr {max($worst, $v - $upper, $lower - $v)}]
-        }
-        lappend results $name [expr {$worst / $lsb}]
+    set worst 0.0
+    foreach point [window $times $current $opening [dict get $loading strobe]] {
+        set v [lindex $point 1]
+        set worst [expr {max($worst, $v - $upper, $lower - $v)}]
     }
-    return $results
+    return $worst
+}
+
+proc measure::glitch {path} {
+    variable common_columns
+
+    set wave    [load $path $common_columns]
+    set times   [dict get $wave time]
+    set current [dict get $wave iout]
+    set periods [periods $wave]
+    set runs    [runs $periods]
+    set lsb     [extreme_lsb $periods $runs]
+
+    set inverted [lmap value [dict get $wave clk] {expr {-$value}}]
+    set falls    [rising $times $inverted [expr {-[threshold $wave]}]]
+
+    # worst of both directions first, then each direction
+    set worst {}
+    set each  {}
+    foreach {low high} {127 128 63 64} {
+        set up   [carry_band $times $current $periods $runs $falls $low $high]
+        set down [carry_band $times $current $periods $runs $falls $high $low]
+        lappend worst band_${low}_${high}_lsb [expr {max($up, $down) / $lsb}]
+        lappend each  band_${low}_${high}_rising_lsb [expr {$up / $lsb}] \
+                      band_${high}_${low}_lsb [expr {$down / $lsb}]
+    }
+    return [concat $worst $each]
 }
 
 proc measure::ramp {path} {

@@ -317,27 +317,44 @@ namespace eval waveforms {
     }
 
     # glitch
+    # The latch opens at the falling edge 25 ns into the period before each
+    # carry; the old codes 127 and 63 are held two periods, as in the bench.
     dict set cases glitch_a {
-        codes {0 0 63 63 64 64 127 127 128 128}
+        codes {0 0 127 127 128 127 63 63 64 63}
         bumps {
-            {4 3 0} {4 4 -1.75} {4 6 0}
-            {7 5 0} {7 6 4.0} {7 8 0}
-            {8 3 0} {8 4 1.25} {8 6 0}
+            {3 20 0} {3 21 4.0} {3 23 0}
+            {3 35 0} {3 36 -1.5} {3 38 0}
+            {5 10 0} {5 11 1.6} {5 13 0}
+            {7 30 0} {7 30.5 -0.7} {8 1 -0.7} {8 1.5 0}
+            {8 49.6 0} {8 49.7 -2.0} {8 49.8 0}
         }
     }
     dict set cases glitch_b {
-        codes {0 0 63 63 64 64 127 127 128 128}
+        codes {0 0 127 127 128 127 63 63 64 63}
         bumps {
-            {4 3 0} {4 4 1.1} {4 6 0}
-            {8 3 0} {8 4 -1.6} {8 6 0}
+            {4 3 0} {4 4 0.35} {4 6 0}
+            {5 5 0} {5 6 2.2} {5 8 0}
+            {8 5 0} {8 6 -1.9} {8 8 0}
+            {9 10 0} {9 11 -0.45} {9 13 0}
         }
     }
+    dict set cases glitch_overlap {
+        codes {0 0 127 127 128 127 63 63 64 63}
+        bumps {{4 30 0} {4 31 1.2} {4 33 0}}
+    }
     dict set cases glitch_quiet {
-        codes {0 0 63 63 64 64 127 127 128 128}
-        bumps {{8 3 0} {8 4 -0.5} {8 6 0}}
+        codes {0 0 127 127 128 127 63 63 64 63}
+        bumps {{4 30 0} {4 31 -0.5} {4 33 0}}
+    }
+    dict set cases glitch_no_fall {
+        codes {0 0 127 127 128 128 63 63 64 63}
     }
     dict set cases glitch_no_63 {
-        codes {0 0 62 62 64 64 127 127 128 128}
+        codes {0 0 127 127 128 127 62 62 64 63}
+    }
+    dict set cases glitch_no_clock {
+        codes {0 0 127 127 128 127 63 63 64 63}
+        drop  clk
     }
 
     # ramp
