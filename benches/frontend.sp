@@ -122,24 +122,60 @@ Crowb13    rowb13       0     40f
 Crowb14    rowb14       0     40f
 Crowb15    rowb15       0     40f
 
-* strobe lines, 256 cell gates on 4 mm of wire in four sections
-Rstb1      stb          stb1  100
-Cstb1      stb1         0     180f
-Rstb2      stb1         stb2  100
-Cstb2      stb2         0     180f
-Rstb3      stb2         stb3  100
-Cstb3      stb3         0     180f
-Rstb4      stb3         stb_far 100
-Cstb4      stb_far      0     180f
+* strobe lines, the array's 16 tiles in a chain
+* Each tile hangs behind a 24 fF run of the array (240 um at 0.1 fF/um) and
+* loads its extracted strobe wiring, 127 fF on STB and 111 fF on STBB, and 16
+* strobe gates, given as one kit device of their total width with its channel
+* on. A run is taken in 0.4 um metal3 at 0.047 ohm/sq, as the drawn tile's
+* strobe spine, so 28 ohm; the far cell sits behind 16 runs, and the lines
+* carry about 2.6 pF (STB) and 2.3 pF (STBB).
+.subckt stb_tile in out dvdd
+Rrun       in           out   28.2
+Crun       out          0     24f
+Cwire      out          0     127f
+Xgates     0            out   0     0     sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+.ends stb_tile
 
-Rstbb1     stbb         stbb1 100
-Cstbb1     stbb1        0     180f
-Rstbb2     stbb1        stbb2 100
-Cstbb2     stbb2        0     180f
-Rstbb3     stbb2        stbb3 100
-Cstbb3     stbb3        0     180f
-Rstbb4     stbb3        stbb_far 100
-Cstbb4     stbb_far     0     180f
+.subckt stbb_tile in out dvdd
+Rrun       in           out   28.2
+Crun       out          0     24f
+Cwire      out          0     111f
+Xgates     dvdd         out   dvdd  dvdd  sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+.ends stbb_tile
+
+Xstb1      stb          stb_near dvdd stb_tile
+Xstb2      stb_near     stb2     dvdd stb_tile
+Xstb3      stb2         stb3     dvdd stb_tile
+Xstb4      stb3         stb4     dvdd stb_tile
+Xstb5      stb4         stb5     dvdd stb_tile
+Xstb6      stb5         stb6     dvdd stb_tile
+Xstb7      stb6         stb7     dvdd stb_tile
+Xstb8      stb7         stb8     dvdd stb_tile
+Xstb9      stb8         stb9     dvdd stb_tile
+Xstb10     stb9         stb10    dvdd stb_tile
+Xstb11     stb10        stb11    dvdd stb_tile
+Xstb12     stb11        stb12    dvdd stb_tile
+Xstb13     stb12        stb13    dvdd stb_tile
+Xstb14     stb13        stb14    dvdd stb_tile
+Xstb15     stb14        stb15    dvdd stb_tile
+Xstb16     stb15        stb_far  dvdd stb_tile
+
+Xstbb1     stbb         stbb_near dvdd stbb_tile
+Xstbb2     stbb_near    stbb2    dvdd stbb_tile
+Xstbb3     stbb2        stbb3    dvdd stbb_tile
+Xstbb4     stbb3        stbb4    dvdd stbb_tile
+Xstbb5     stbb4        stbb5    dvdd stbb_tile
+Xstbb6     stbb5        stbb6    dvdd stbb_tile
+Xstbb7     stbb6        stbb7    dvdd stbb_tile
+Xstbb8     stbb7        stbb8    dvdd stbb_tile
+Xstbb9     stbb8        stbb9    dvdd stbb_tile
+Xstbb10    stbb9        stbb10   dvdd stbb_tile
+Xstbb11    stbb10       stbb11   dvdd stbb_tile
+Xstbb12    stbb11       stbb12   dvdd stbb_tile
+Xstbb13    stbb12       stbb13   dvdd stbb_tile
+Xstbb14    stbb13       stbb14   dvdd stbb_tile
+Xstbb15    stbb14       stbb15   dvdd stbb_tile
+Xstbb16    stbb15       stbb_far dvdd stbb_tile
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -148,7 +184,7 @@ Cstbb4     stbb_far     0     180f
 .save v(dvdd) i(Vdvdd) v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .save v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7) v(col8) v(col9) v(col10) v(col11) v(col12) v(col13) v(col14) v(col15)
 .save v(row0) v(row1) v(row2) v(row3) v(row4) v(row5) v(row6) v(row7) v(row8) v(row9) v(row10) v(row11) v(row12) v(row13) v(row14) v(row15)
-.save v(stb_far) v(stbb_far) v(Xfe.latch) v(Xfe.latch_n)
+.save v(stb_near) v(stbb_near) v(stb_far) v(stbb_far) v(Xfe.latch) v(Xfe.latch_n)
 
 .tran 1n 12950n
 
@@ -161,12 +197,16 @@ run
 * period's edge, and a failed measure keeps the last period's value. Each edge
 * is timed from the start of its window (trig at), because a measure keeps six
 * digits and an absolute time would lose 10 ps at 12 us.
-let half     = 0.5 * mean(v(dvdd))
-let lead     = 1
-let lag      = 1
-let gap      = 1
-let latency  = 0
-let period   = 2
+* The strobe halves are timed at the near cell (first tile) and the far cell
+* (last tile), and the worst of the two ends is kept: the heavier STB line
+* delays its far edges more, which widens the lead and narrows the lag there.
+let half        = 0.5 * mean(v(dvdd))
+let lead        = 1
+let lag         = 1
+let gap         = 1
+let latency     = 0
+let latch_delay = 0
+let period      = 2
 while period < 258
   let rise_from = 50e-9 * period + 20e-9
   let rise_to   = 50e-9 * period + 45e-9
@@ -178,16 +218,39 @@ while period < 258
   meas tran latch_n_close trig at=$&rise_from targ v(Xfe.latch_n) val=$&half rise=1 td=$&rise_from from=$&rise_from to=$&rise_to > /dev/null
   meas tran strobe_on trig at=$&rise_from targ v(stbb_far) val=$&half fall=1 td=$&rise_from from=$&rise_from to=$&rise_to > /dev/null
   meas tran stb_on trig at=$&rise_from targ v(stb_far) val=$&half rise=1 td=$&rise_from from=$&rise_from to=$&rise_to > /dev/null
+  meas tran strobe_on_near trig at=$&rise_from targ v(stbb_near) val=$&half fall=1 td=$&rise_from from=$&rise_from to=$&rise_to > /dev/null
+  meas tran stb_on_near trig at=$&rise_from targ v(stb_near) val=$&half rise=1 td=$&rise_from from=$&rise_from to=$&rise_to > /dev/null
 
+  meas tran clock_fall trig at=$&fall_from targ v(clk) val=$&half fall=1 td=$&fall_from from=$&fall_from to=$&fall_to > /dev/null
   meas tran stb_off trig at=$&fall_from targ v(stb_far) val=$&half fall=1 td=$&fall_from from=$&fall_from to=$&fall_to > /dev/null
   meas tran strobe_off trig at=$&fall_from targ v(stbb_far) val=$&half rise=1 td=$&fall_from from=$&fall_from to=$&fall_to > /dev/null
+  meas tran stb_off_near trig at=$&fall_from targ v(stb_near) val=$&half fall=1 td=$&fall_from from=$&fall_from to=$&fall_to > /dev/null
+  meas tran strobe_off_near trig at=$&fall_from targ v(stbb_near) val=$&half rise=1 td=$&fall_from from=$&fall_from to=$&fall_to > /dev/null
   meas tran latch_open trig at=$&fall_from targ v(Xfe.latch) val=$&half rise=1 td=$&fall_from from=$&fall_from to=$&fall_to > /dev/null
   meas tran latch_n_open trig at=$&fall_from targ v(Xfe.latch_n) val=$&half fall=1 td=$&fall_from from=$&fall_from to=$&fall_to > /dev/null
 
-  let lead_now    = stb_on - strobe_on
-  let lag_now     = strobe_off - stb_off
+  * worst of the two ends
+  let lead_now = stb_on - strobe_on
+  if stb_on_near - strobe_on_near < lead_now
+    let lead_now = stb_on_near - strobe_on_near
+  end
+  let lag_now = strobe_off - stb_off
+  if strobe_off_near - stb_off_near < lag_now
+    let lag_now = strobe_off_near - stb_off_near
+  end
+  let first_on = strobe_on
+  if strobe_on_near < first_on
+    let first_on = strobe_on_near
+  end
+  let last_off = strobe_off
+  if strobe_off_near > last_off
+    let last_off = strobe_off_near
+  end
   let latency_now = stb_on - clock_rise
 
+  * The latch counts as shut once both halves are and as open once either is,
+  * for the gaps; its opening delay waits for both halves, and counts from
+  * period 3, as reset holds the latch shut past period 2's falling edge.
   let closed = latch_close
   if latch_n_close > closed
     let closed = latch_n_close
@@ -196,6 +259,10 @@ while period < 258
   if latch_n_open < opened
     let opened = latch_n_open
   end
+  let both_open = latch_open
+  if latch_n_open > both_open
+    let both_open = latch_n_open
+  end
 
   if lead_now < lead
     let lead = lead_now
@@ -203,29 +270,36 @@ while period < 258
   if lag_now < lag
     let lag = lag_now
   end
-  if strobe_on - closed < gap
-    let gap = strobe_on - closed
+  if first_on - closed < gap
+    let gap = first_on - closed
   end
-  if opened - strobe_off < gap
-    let gap = opened - strobe_off
+  if opened - last_off < gap
+    let gap = opened - last_off
   end
   if latency_now > latency
     let latency = latency_now
+  end
+  if period > 2
+    if both_open - clock_fall > latch_delay
+      let latch_delay = both_open - clock_fall
+    end
   end
   let period = period + 1
 end
 
 meas tran supply_current avg i(Vdvdd) from=150n to=12950n > /dev/null
 
-let stb_lead_on_ns = lead * 1e9
-let stb_lag_off_ns = lag * 1e9
-let nonoverlap_ns  = gap * 1e9
-let clk_to_stb_ns  = latency * 1e9
-let power_mw       = -supply_current * mean(v(dvdd)) * 1e3
+let stb_lead_on_ns       = lead * 1e9
+let stb_lag_off_ns       = lag * 1e9
+let nonoverlap_ns        = gap * 1e9
+let clk_to_stb_ns        = latency * 1e9
+let clk_to_latch_open_ns = latch_delay * 1e9
+let power_mw             = -supply_current * mean(v(dvdd)) * 1e3
 echo "stb_lead_on_ns = $&stb_lead_on_ns"
 echo "stb_lag_off_ns = $&stb_lag_off_ns"
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "clk_to_stb_ns = $&clk_to_stb_ns"
+echo "clk_to_latch_open_ns = $&clk_to_latch_open_ns"
 echo "power_mw = $&power_mw"
 
 * waveforms for the one-hot count

@@ -8,9 +8,14 @@ set period       50.0
 set pin_setup     22.0
 set pin_hold      1.0
 set string_budget 18.0
-set line_load     0.050
-set strobe_load   0.010
 set line_lag      0.2
+
+# pF
+set column_load     0.150
+set column_bar_load 0.060
+set row_load        0.040
+set row_bar_load    0.025
+set strobe_load     0.010
 
 set code   [get_ports {D[*]}]
 set lines  [get_ports {ROW[*] ROWB[*] COL[*] COLB[*]}]
@@ -31,12 +36,19 @@ create_generated_clock -name STBB -source [get_ports CLK] -divide_by 1 -invert \
 # ------------------------------------------------------------------------------
 # Drivers and loads
 # ------------------------------------------------------------------------------
-# Each line drives a string of 16 pass gates and its driver; each strobe pin
-# drives the input of an analog buffer ahead of the array's 0.72 pF line.
+# A column line gates the PMOS halves (COL) or NMOS halves (COLB) of 16 row
+# string switches down the array; a row line gates one switch half in each
+# side string. ROWB's NMOS halves have a fifth of the gate area of ROW's
+# PMOS halves beside the same run. Each strobe pin drives only the input of the
+# transistor strobe buffer, which drives its line through the 16 tiles: about
+# 2.6 pF on STB and 2.3 pF on STBB with the cells' strobe gates.
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {D[*] CLK RST_N}]
-set_load $line_load $lines
-set_load $strobe_load [get_ports {STB STBB}]
+set_load $column_load     [get_ports {COL[*]}]
+set_load $column_bar_load [get_ports {COLB[*]}]
+set_load $row_load        [get_ports {ROW[*]}]
+set_load $row_bar_load    [get_ports {ROWB[*]}]
+set_load $strobe_load     [get_ports {STB STBB}]
 
 # ------------------------------------------------------------------------------
 # Code inputs
@@ -51,8 +63,9 @@ set_input_delay -min $pin_hold -clock CLK -add_delay $code
 # Line outputs
 # ------------------------------------------------------------------------------
 # The side string, row-end driver and row string have 18 ns from the lines to
-# the last cell's node before the rising edge at slow. The lines must not move until the strobe is off at its pin, with 0.2 ns
-# to spare, so their hold counts from the fall of the forwarded clock STB.
+# the last cell's node before the rising edge at slow. The lines must not move
+# until the strobe is off at its pin, with 0.2 ns to spare, so their hold
+# counts from the fall of the forwarded clock STB.
 
 set_output_delay -max $string_budget -clock CLK $lines
 set_output_delay -min [expr {-$line_lag}] -clock STB -clock_fall -add_delay $lines

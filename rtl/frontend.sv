@@ -17,17 +17,28 @@ module frontend (
 );
 
     // -------------------------------------------------------------------------
+    // Strobe
+    // -------------------------------------------------------------------------
+    // The cells sample their string nodes while the clock is high, and reset
+    // holds the strobe on so that code 0 reaches the cells without a clock.
+
+    assign STB  = CLK | ~RST_N;
+    assign STBB = ~STB;
+
+    // -------------------------------------------------------------------------
     // Input latch
     // -------------------------------------------------------------------------
     // Transparent while CLK is low; reset clears it at once and keeps it shut,
-    // so releasing reset with CLK high still holds code 0.
+    // so releasing reset with CLK high still holds code 0. The latch opens on
+    // STBB rather than on CLK, so that one gate drives the strobe pins and
+    // opens the latch, and the lines move only after the strobe is off.
 
     logic [7:0] code;
 
     always_latch
         if (!RST_N)
             code <= 8'd0;
-        else if (!CLK)
+        else if (STBB)
             code <= D;
 
     // -------------------------------------------------------------------------
@@ -57,14 +68,5 @@ module frontend (
 
     assign COLB = ~COL;
     assign ROWB = ~ROW;
-
-    // -------------------------------------------------------------------------
-    // Strobe
-    // -------------------------------------------------------------------------
-    // The cells sample their string nodes while the clock is high, and reset
-    // holds the strobe on so that code 0 reaches the cells without a clock.
-
-    assign STB  = CLK | ~RST_N;
-    assign STBB = ~STB;
 
 endmodule

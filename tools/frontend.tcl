@@ -160,9 +160,11 @@ comment "latch phase buffers"
 inverter latch_buf_n      latch_n        latch_request   1.26  0.64  "eight pass gates and a buffer"
 inverter latch_buf        latch          latch_n         1.68  0.84  "sixteen pass-gate halves and the delay"
 blank
-comment "latch phase delay"
-inverter latch_delay_a    latch_delay    latch           0.84  0.42  "minimum, delay only"
-inverter latch_delay_b    latch_delayed  latch_delay     0.84  0.42  "minimum, delay only"
+comment "latch phase delay" \
+    "The strobe turns on only once the latch is shut; long channels keep about" \
+    "0.4 ns between the two at the fast corner, where the strobe stage is quick."
+inverter latch_delay_a    latch_delay    latch           0.84  0.42  "delay, long channel"  0.3
+inverter latch_delay_b    latch_delayed  latch_delay     0.84  0.42  "delay, long channel"  0.3
 blank
 comment "strobe phase request"
 nor strobe_request strobe_request {clock_low latch_delayed} 1.26 0.42 "minimum, two gate loads"
@@ -170,10 +172,14 @@ inverter strobe_request_inv strobe_request_n strobe_request 0.84 0.42 "minimum, 
 blank
 comment "strobe busy delay" \
     "Keep the latch shut until STBB is high at the far cell. STBB is sensed at the" \
-    "pin, so three long-channel inverters cover the 0.2 ns of line delay with margin."
+    "pin and reaches the far cell about 0.6 ns later, through the line's 450 ohm, so" \
+    "five long-channel inverters hold the latch shut about 0.4 ns past it at the" \
+    "fast corner."
 inverter strobe_busy_a    strobe_busy_a  STBB            0.84  0.42  "delay, long channel"  0.6
 inverter strobe_busy_b    strobe_busy_b  strobe_busy_a   0.84  0.42  "delay, long channel"  0.6
-inverter strobe_busy_c    strobe_busy    strobe_busy_b   0.84  0.42  "delay, long channel"  0.6
+inverter strobe_busy_c    strobe_busy_c  strobe_busy_b   0.84  0.42  "delay, long channel"  0.6
+inverter strobe_busy_d    strobe_busy_d  strobe_busy_c   0.84  0.42  "delay, long channel"  0.6
+inverter strobe_busy_e    strobe_busy    strobe_busy_d   0.84  0.42  "delay, long channel"  0.6
 blank
 
 # ------------------------------------------------------------------------------
@@ -182,16 +188,21 @@ blank
 
 section "Strobe buffers"
 comment "Each half waits for the other at its pin: STB rises only once STBB is low and" \
-    "STBB rises only once STB is low, so the PMOS half is on first and off last."
+    "STBB rises only once STB is low, so the PMOS half is on first and off last." \
+    "Both lines trail their pins by about 0.6 ns at the far cell, so the order at" \
+    "the pins holds at every cell; two long-channel inverters in each sense set it" \
+    "at about 0.45 ns at the fast corner."
 foreach {half line other request title} {
     stbb STBB STB  strobe_request   "PMOS half, on first and off last"
     stb  STB  STBB strobe_request_n "NMOS half, on after STBB is low"
 } {
     blank
     comment $title
-    nor      ${half}_gate  ${half}_gate  [list $request $other]  2.52  0.84  "fanout of four into the taper"
-    inverter ${half}_pre   ${half}_drive ${half}_gate            2.52  1.26  "taper into the output stage"
-    inverter ${half}_out   $line         ${half}_drive           10    5     "0.72 pF strobe line"
+    inverter ${half}_sense_a  ${half}_sense_n  $other                            0.84  0.42  "delay, long channel"  0.3
+    inverter ${half}_sense_b  ${half}_sensed   ${half}_sense_n                   0.84  0.42  "delay, long channel"  0.3
+    nor      ${half}_gate     ${half}_gate     [list $request ${half}_sensed]    3.78  1.26  "fanout of two into the taper"
+    inverter ${half}_pre      ${half}_drive    ${half}_gate                      7.56  3.78  "fanout of four into the output stage"
+    inverter ${half}_out      $line            ${half}_drive                     30    15    "2.4 pF strobe line"
 }
 blank
 

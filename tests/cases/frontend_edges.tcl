@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# frontend_edges.tcl -- test: a missing strobe edge fails the frontend bench
+# frontend_edges.tcl -- test: the frontend bench's edge search
 # ------------------------------------------------------------------------------
 
 package require tcltest 2
@@ -61,10 +61,6 @@ proc figure {output name} {
     return $value
 }
 
-proc near {value expected} {
-    return [expr {abs($value - $expected) < 0.0002}]
-}
-
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
@@ -73,24 +69,60 @@ test edges-1.1 {the case runs the bench's own analysis} -body {
     expr {[analysis $deck] eq [analysis $bench]}
 } -result 1
 
+proc figures {output names} {
+    return [lmap name $names {format %.3f [figure $output $name]}]
+}
+
+set timing {stb_lead_on_ns stb_lag_off_ns nonoverlap_ns clk_to_stb_ns clk_to_latch_open_ns}
+
 test edges-1.2 {every edge present: known figures} -body {
     lassign [simulate intact] status output failed
-    list $status $failed \
-        [near [figure $output stb_lead_on_ns] 0.503] \
-        [near [figure $output stb_lag_off_ns] 0.707] \
-        [near [figure $output nonoverlap_ns]  0.449] \
-        [near [figure $output clk_to_stb_ns]  1.106]
-} -result {0 {} 1 1 1 1}
+    list $status $failed [figures $output $timing]
+} -result {0 {} {0.403 0.707 0.249 1.106 1.350}}
 
-test edges-1.3 {STBB misses both edges of one period: the run fails} -body {
+test edges-1.3 {near and far cell, latch and latch_n traded: every worst from the other source} -body {
+    lassign [simulate swapped --at swap=1] status output failed
+    list $status $failed [figures $output $timing]
+} -result {0 {} {0.403 0.707 0.249 0.806 1.350}}
+
+test edges-1.4 {latch opens early: the turn-off side sets the nonoverlap} -body {
+    lassign [simulate open_early --at open_early=1] status output failed
+    list $status $failed [figures $output $timing]
+} -result {0 {} {0.403 0.707 0.104 1.106 0.950}}
+
+test edges-1.5 {latch opens early, sources traded} -body {
+    lassign [simulate open_early_swapped --at open_early=1 --at swap=1] status output failed
+    list $status $failed [figures $output $timing]
+} -result {0 {} {0.403 0.707 0.104 0.806 0.950}}
+
+# ------------------------------------------------------------------------------
+# Missing edges
+# ------------------------------------------------------------------------------
+
+test edges-2.1 {STBB misses both edges of one period at the far cell: the run fails} -body {
     lassign [simulate held_stbb --at held_stbb=1] status output failed
     list $status $failed
 } -result {1 {strobe_off strobe_on}}
 
-test edges-1.4 {STB misses both edges of one period: the run fails} -body {
+test edges-2.2 {STB misses both edges of one period at the far cell: the run fails} -body {
     lassign [simulate held_stb --at held_stb=1] status output failed
     list $status $failed
 } -result {1 {stb_off stb_on}}
+
+test edges-2.3 {STBB misses both edges of one period at the near cell: the run fails} -body {
+    lassign [simulate held_near_stbb --at held_near_stbb=1] status output failed
+    list $status $failed
+} -result {1 {strobe_off_near strobe_on_near}}
+
+test edges-2.4 {STB misses both edges of one period at the near cell: the run fails} -body {
+    lassign [simulate held_near_stb --at held_near_stb=1] status output failed
+    list $status $failed
+} -result {1 {stb_off_near stb_on_near}}
+
+test edges-2.5 {latch_n misses both edges of one period: the run fails} -body {
+    lassign [simulate held_latch_n --at held_latch_n=1] status output failed
+    list $status $failed
+} -result {1 {latch_n_close latch_n_open}}
 
 # ------------------------------------------------------------------------------
 # Summary
