@@ -2,8 +2,9 @@
 * model_static.inc -- array, bias and output of the static runs
 * ------------------------------------------------------------------------------
 * The model bench writes the deck around this body: the corner's header, the
-* configured cells, the array, the code drive and a control section that reads
-* the cascodes of the extracted or schematic tile by name.
+* configured cells, the array, the code drive, the bias's own operating point
+* from the step as a nodeset, and a control section that reads the cascodes and
+* sources of the extracted or schematic tile by name.
 
 * A unit is 4 uA of up to 1.02 mA through the output, so the currents must
 * resolve a nanoampere.
@@ -50,7 +51,3 @@ RLOAD  avdd   iout      250
 CPAD   iout   0         3p
 VHOLD  avdd   hold      0.128
 RHOLD  hold   iout      1m
-
-* A guess near the live state keeps each operating point search away from the
-* bias's zero-current state.
-.nodeset v(vbn)=0.83 v(vbc)=1.26

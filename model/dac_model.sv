@@ -15,7 +15,7 @@ module dac_model #(
 );
 
     localparam int CELLS = 255;
-    localparam int KEYS  = 11;
+    localparam int KEYS  = 17;
 
     // -------------------------------------------------------------------------
     // Parameters of the corner
@@ -32,13 +32,21 @@ module dac_model #(
     real    string_ns;
     real    cell_on_ns;
     real    cell_off_ns;
+    real    on_delay_ns;
+    real    off_delay_ns;
+    real    vbn_on_v;
+    real    vbn_off_v;
+    real    vbn_tau_ns;
+    real    unit_gm_per_v;
     real    unit [0:CELLS-1];
 
     logic   ready = 1'b0;
 
     string  key_names [0:KEYS-1] = '{
         "corner", "seed", "avdd_v", "load_ohm", "load_pf", "offset_a",
-        "strobe_ns", "release_ns", "string_ns", "cell_on_ns", "cell_off_ns"
+        "strobe_ns", "release_ns", "string_ns", "cell_on_ns", "cell_off_ns",
+        "on_delay_ns", "off_delay_ns",
+        "vbn_on_v", "vbn_off_v", "vbn_tau_ns", "unit_gm_per_v"
     };
 
     // -------------------------------------------------------------------------
@@ -182,26 +190,37 @@ module dac_model #(
                 $fatal(1, "%s: unit %0d missing", path, j);
 
         // Values
-        seed        = $rtoi(value[1]);
-        avdd_v      = value[2];
-        load_ohm    = value[3];
-        load_pf     = value[4];
-        offset_a    = value[5];
-        strobe_ns   = value[6];
-        release_ns  = value[7];
-        string_ns   = value[8];
-        cell_on_ns  = value[9];
-        cell_off_ns = value[10];
+        seed          = $rtoi(value[1]);
+        avdd_v        = value[2];
+        load_ohm      = value[3];
+        load_pf       = value[4];
+        offset_a      = value[5];
+        strobe_ns     = value[6];
+        release_ns    = value[7];
+        string_ns     = value[8];
+        cell_on_ns    = value[9];
+        cell_off_ns   = value[10];
+        on_delay_ns   = value[11];
+        off_delay_ns  = value[12];
+        vbn_on_v      = value[13];
+        vbn_off_v     = value[14];
+        vbn_tau_ns    = value[15];
+        unit_gm_per_v = value[16];
 
         // Ranges
         if (avdd_v <= 0.0)
             $fatal(1, "%s: avdd_v must be positive", path);
         if (load_ohm <= 0.0 || load_pf <= 0.0)
             $fatal(1, "%s: load_ohm and load_pf must be positive", path);
-        if (strobe_ns < 0.0 || release_ns < 0.0 || string_ns < 0.0)
+        if (strobe_ns < 0.0 || release_ns < 0.0 || string_ns < 0.0
+                || on_delay_ns < 0.0 || off_delay_ns < 0.0)
             $fatal(1, "%s: delays must not be negative", path);
         if (cell_on_ns <= 0.0 || cell_off_ns <= 0.0)
             $fatal(1, "%s: cell time constants must be positive", path);
+        if (vbn_tau_ns <= 0.0)
+            $fatal(1, "%s: vbn_tau_ns must be positive", path);
+        if (unit_gm_per_v < 0.0)
+            $fatal(1, "%s: unit_gm_per_v must not be negative", path);
         for (int j = 0; j < CELLS; j++)
             if (unit[j] <= 0.0)
                 $fatal(1, "%s: unit %0d must be positive", path, j);
@@ -273,10 +292,22 @@ module dac_model #(
     // -------------------------------------------------------------------------
     // Cells
     // -------------------------------------------------------------------------
+    // The cells take the string level at the strobe; those that turn on start
+    // to move on_delay_ns later and those that turn off off_delay_ns later.
     // Each cell relaxes from cell_start at cell_since toward unit[j] with
     // cell_on_ns or toward 0 with cell_off_ns. The on cells and the off cells
-    // are summed apart, so between strobe events the output needs only the two
-    // sums, each relaxing toward its own target.
+    // are summed apart, so between switching events the output needs only the
+    // two sums, each relaxing toward its own target.
+    //
+    // Source bias
+    // Each cell that turns on swings its source's drain, and the overlap
+    // charge of the source kicks VBN by vbn_on_v / 255 as it switches; each
+    // cell that turns off kicks it by vbn_off_v / 255. VBN recovers with
+    // vbn_tau_ns, its decoupling over the diode's conductance, and every
+    // unit's current follows it:
+    //
+    //     vbn_shift(t) = vbn_shift(t0) * exp(-(t - t0) / vbn_tau_ns)
+    //     I(t)         = offset_a + (on_sum + off_sum) * (1 + unit_gm_per_v * vbn_shift(t))
 
     bit     cell_on    [0:CELLS-1];
     real    cell_start [0:CELLS-1];
@@ -286,6 +317,7 @@ module dac_model #(
     real    on_sum;
     real    on_target;
     real    off_sum;
+    real    vbn_shift;
     real    voltage;
     real    last_ns;
 
@@ -301,16 +333,22 @@ module dac_model #(
     endfunction
 
     // Output pole
-    // Between strobe events the load current is a constant and two decaying
-    // sums, so the pole's response over a step is closed-form and exact at any
-    // step; the step sets only how often the outputs are brought up to date.
+    // Between switching events the load current is a constant and decaying
+    // exponentials: the two sums, and the three products of the constant and
+    // the sums with VBN's shift. The pole's response over a step is therefore
+    // closed-form and exact at any step; the step sets only how often the
+    // outputs are brought up to date.
     real pole_ns;
     real weighed_ns = -1.0;
     real on_decay;
     real off_decay;
+    real vbn_decay;
     real pole_decay;
     real on_follow;
     real off_follow;
+    real vbn_follow;
+    real on_vbn_follow;
+    real off_vbn_follow;
 
     // Pole's response to a unit current decaying with tau, over dt
     function automatic real follow(input real tau, input real dt);
@@ -319,69 +357,94 @@ module dac_model #(
         return tau / (tau - pole_ns) * ($exp(-dt / tau) - $exp(-dt / pole_ns));
     endfunction
 
+    // time constant of the product of two decays
+    function automatic real joint(input real first, input real second);
+        return first * second / (first + second);
+    endfunction
+
     task automatic weigh(input real dt);
-        on_decay   = $exp(-dt / cell_on_ns);
-        off_decay  = $exp(-dt / cell_off_ns);
-        pole_decay = $exp(-dt / pole_ns);
-        on_follow  = follow(cell_on_ns, dt);
-        off_follow = follow(cell_off_ns, dt);
-        weighed_ns = dt;
+        on_decay       = $exp(-dt / cell_on_ns);
+        off_decay      = $exp(-dt / cell_off_ns);
+        vbn_decay      = $exp(-dt / vbn_tau_ns);
+        pole_decay     = $exp(-dt / pole_ns);
+        on_follow      = follow(cell_on_ns, dt);
+        off_follow     = follow(cell_off_ns, dt);
+        vbn_follow     = follow(vbn_tau_ns, dt);
+        on_vbn_follow  = follow(joint(cell_on_ns, vbn_tau_ns), dt);
+        off_vbn_follow = follow(joint(cell_off_ns, vbn_tau_ns), dt);
+        weighed_ns     = dt;
     endtask
+
+    function automatic real sunk_current();
+        return offset_a + (on_sum + off_sum) * (1.0 + unit_gm_per_v * vbn_shift);
+    endfunction
 
     task automatic advance(input real now);
         real step;
         real settled;
+        real gain;
 
         while (now - last_ns > 1.0e-6) begin
             step = now - last_ns < STEP_NS ? now - last_ns : STEP_NS;
             if (step != weighed_ns)
                 weigh(step);
 
-            settled = avdd_v - load_ohm * (offset_a + on_target);
-            voltage = settled + (voltage - settled) * pole_decay
-                    - load_ohm * ((on_sum - on_target) * on_follow + off_sum * off_follow);
-            on_sum  = on_target + (on_sum - on_target) * on_decay;
-            off_sum = off_sum * off_decay;
-            last_ns = last_ns + step;
+            gain      = unit_gm_per_v * vbn_shift;
+            settled   = avdd_v - load_ohm * (offset_a + on_target);
+            voltage   = settled + (voltage - settled) * pole_decay
+                      - load_ohm * ((on_sum - on_target) * (on_follow + gain * on_vbn_follow)
+                                    + off_sum * (off_follow + gain * off_vbn_follow)
+                                    + on_target * gain * vbn_follow);
+            on_sum    = on_target + (on_sum - on_target) * on_decay;
+            off_sum   = off_sum * off_decay;
+            vbn_shift = vbn_shift * vbn_decay;
+            last_ns   = last_ns + step;
         end
 
-        IOUT = offset_a + on_sum + off_sum;
+        IOUT = sunk_current();
         VOUT = voltage;
     endtask
 
-    // Strobe sampling
+    // Switching
     // Only the cells that switch move between the sums. The cells keep their
     // state while the string level is unknown.
-    task automatic sample(input integer selected);
-        real now;
-        real current;
+    task automatic switch_cells(input integer selected, input bit turning_on);
+        real    now;
+        real    current;
+        integer turned_on;
+        integer turned_off;
 
         if (selected < 0)
             return;
         now = $realtime;
         advance(now);
 
+        turned_on  = 0;
+        turned_off = 0;
         for (int j = 0; j < CELLS; j++)
-            if (cell_on[j] != (j < selected)) begin
+            if (cell_on[j] != (j < selected) && cell_on[j] != turning_on) begin
                 current       = cell_current(j, now);
-                cell_on[j]    = j < selected;
+                cell_on[j]    = turning_on;
                 cell_start[j] = current;
                 cell_since[j] = now;
 
-                if (cell_on[j]) begin
+                if (turning_on) begin
                     off_sum   -= current;
                     on_sum    += current;
                     on_target += unit[j];
                     cells_on++;
+                    turned_on++;
                 end else begin
                     on_sum    -= current;
                     on_target -= unit[j];
                     off_sum   += current;
                     cells_on--;
+                    turned_off++;
                 end
             end
 
-        IOUT = offset_a + on_sum + off_sum;
+        vbn_shift += (turned_on * vbn_on_v + turned_off * vbn_off_v) / CELLS;
+        IOUT = sunk_current();
     endtask
 
     // -------------------------------------------------------------------------
@@ -401,6 +464,7 @@ module dac_model #(
         on_sum    = 0.0;
         on_target = 0.0;
         off_sum   = 0.0;
+        vbn_shift = 0.0;
         voltage   = avdd_v - load_ohm * offset_a;
         pole_ns   = load_ohm * load_pf * 1.0e-3;  // ohm times pF is ps
         last_ns   = $realtime;
@@ -409,9 +473,20 @@ module dac_model #(
         ready <= 1'b1;
     end
 
+    integer on_selected  = -1;
+    integer off_selected = -1;
+
     always @(strobe, string_selected)
-        if (strobe === 1'b1)
-            sample(string_selected);
+        if (strobe === 1'b1 && string_selected >= 0) begin
+            on_selected  <= #(on_delay_ns)  string_selected;
+            off_selected <= #(off_delay_ns) string_selected;
+        end
+
+    always @(on_selected)
+        switch_cells(on_selected, 1'b1);
+
+    always @(off_selected)
+        switch_cells(off_selected, 1'b0);
 
     initial begin
         wait (ready);

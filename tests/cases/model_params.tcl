@@ -6,17 +6,23 @@
 
 namespace eval model_params {
     variable settings {
-        corner       tt
-        seed         10001
-        avdd_v       1.8
-        load_ohm     250
-        load_pf      3.0
-        offset_a     1.2e-09
-        strobe_ns    0.9
-        release_ns   0.8
-        string_ns    10.8
-        cell_on_ns   2.0
-        cell_off_ns  1.5
+        corner        tt
+        seed          10001
+        avdd_v        1.8
+        load_ohm      250
+        load_pf       3.0
+        offset_a      1.2e-09
+        strobe_ns     0.9
+        release_ns    0.8
+        string_ns     10.8
+        cell_on_ns    2.0
+        cell_off_ns   1.5
+        on_delay_ns   4.0
+        off_delay_ns  0.0
+        vbn_on_v      -0.011
+        vbn_off_v     0.004
+        vbn_tau_ns    6.5
+        unit_gm_per_v 7.0
     }
 }
 
@@ -43,7 +49,7 @@ proc model_params::write {path units {changes {}} {drop {}} {header {}}} {
     }
     dict for {key value} [dict merge $settings $changes] {
         if {$value ne ""} {
-            puts $channel [format "%-12s %s" $key $value]
+            puts $channel [format "%-13s %s" $key $value]
         }
     }
     set cell 0
