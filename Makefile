@@ -4,15 +4,21 @@
 
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
-# one whole-DAC run holds about 3.1 GB
-SIGNOFF_JOBS ?= 6
+# One ngspice run takes a core and a whole-DAC run holds about 3.2 GB, so the
+# job count follows the machine's cores and available memory.
+MACHINE_JOBS := $(shell cores=$$(nproc); \
+                  memory=$$(awk '/^MemAvailable:/ {print int($$2 / 3300000)}' /proc/meminfo); \
+                  jobs=$$(( cores < memory ? cores : memory )); \
+                  echo $$(( jobs > 1 ? jobs : 1 )))
+SIGNOFF_JOBS ?= $(MACHINE_JOBS)
+JOBS         ?= $(MACHINE_JOBS)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GENERATED := spice/array.spice spice/frontend.spice benches/units.sp \
              $(wildcard benches/stimulus/*.inc)
 
 .PHONY: all build function check tests signoff logic-bench flow-bench tolerance cost timing \
-        dsr-sweep crossings clean
+        dsr-sweep crossings cost-table clean
 
 all: function
 
@@ -79,7 +85,9 @@ function: build
 check: build tests signoff
 
 # Every test runs, even after one fails. The dsr deck runs beside the block
-# benches, four at a time: five whole-DAC runs at most, about 16 GB.
+# benches, which take the other jobs.
+BLOCK_JOBS := $(shell echo $$(( $(MACHINE_JOBS) > 2 ? $(MACHINE_JOBS) - 1 : 1 )))
+
 tests:
 	@status=0; \
 	$(TCLSH) tests/measure.test || status=1; \
@@ -91,8 +99,9 @@ tests:
 	$(TCLSH) tests/model.test || status=1; \
 	$(TCLSH) tests/model_bench.test || status=1; \
 	$(TCLSH) tests/flow.test || status=1; \
+	$(TCLSH) tests/cost.test || status=1; \
 	$(TCLSH) tests/dsr_quiet.tcl & quiet=$$!; \
-	BLOCK_JOBS=4 $(TCLSH) tests/blocks.tcl || status=1; \
+	BLOCK_JOBS=$(BLOCK_JOBS) $(TCLSH) tests/blocks.tcl || status=1; \
 	wait $$quiet || status=1; \
 	exit $$status
 
@@ -119,13 +128,13 @@ flow-bench:
 # ------------------------------------------------------------------------------
 # Studies, outside CI
 # ------------------------------------------------------------------------------
-# Tolerance: every deck at tt at reltol 8e-4 and 4e-4. Cost: the settle deck
-# at tt and slow. tools/tolerance.tcl runs each through signoff sim, on one
-# core and, for a whole-DAC deck, about 3 GB.
+# Tolerance: every deck that runs at the configuration's reltol, at tt at
+# reltol 8e-4 and 4e-4; the decks that set their own reltol are turned away by
+# tools/tolerance.tcl. Cost: the settle deck at tt and slow. Each run goes
+# through signoff sim, on one core and, for a whole-DAC deck, about 3 GB.
 
 STUDY     := build/study
-JOBS      ?= 6
-STUDIED   := function settle glitch ramp dsr supply power feedthrough frontend
+STUDIED   := settle glitch feedthrough frontend
 STUDY_RUN := sh -c 'tclsh tools/tolerance.tcl $$0 $$1 $$2 \
              $(STUDY)/$$0_$$1_$$2 > $(STUDY)/$$0_$$1_$$2.out 2>&1'
 
@@ -134,6 +143,10 @@ tolerance:
 	@for bench in $(STUDIED); do for reltol in 8e-4 4e-4; do \
 	     echo $$bench tt $$reltol; done; done | xargs -P $(JOBS) -L 1 $(STUDY_RUN); \
 	 status=$$?; cat $(STUDY)/*.out; exit $$status
+
+# Wall and CPU time of every run of the last sign-off, from ngspice's timers.
+cost-table:
+	$(TCLSH) tools/cost.tcl build/signoff/myscad
 
 cost:
 	@mkdir -p $(STUDY)

@@ -25,10 +25,16 @@ VDVDD  dvdd   0  SIN({dvdd} {ripple_amplitude} 1meg 225n)
 
 .save v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vsense)
 
+* The ripple is read once a period, where the output has settled, so it runs
+* at reltol 8e-4 with time steps of up to 5 ns. Against 4e-4 and 1 ns its
+* figures moved by less than 0.05 LSB at tt and slow (MYSCAD simulation
+* accuracy and cost, section 5).
+.option reltol=8e-4
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 1225n
+tran 1n 1225n 0 5n
 let clk = v(clk)
 let rst_n = v(rst_n)
 let d0 = v(d0)

@@ -141,7 +141,7 @@ foreach {key pattern} {
     }
 }
 
-if {![regexp -nocase -line {^\.?tran\s+\S+\s+([0-9.]+)([fpnum]?)\s*$} $deck -> stop unit]} {
+if {![regexp -nocase -line {^\.?tran\s+\S+\s+([0-9.]+)([fpnum]?)(?:\s+\S+\s+\S+)?\s*$} $deck -> stop unit]} {
     fail "no tran line in the run's deck"
 }
 set stop [expr {$stop * ($unit eq "" ? 1 : [dict get $suffixes [string tolower $unit]])}]
