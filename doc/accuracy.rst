@@ -214,7 +214,7 @@ makes.
    * - glitch
      - 10.5
      - 6
-     - 127, 128, 63 and 64 two periods each, at skew_ns -5 and 5
+     - 127 twice, 128, 127, 63 twice, 64, 63, at skew_ns -5 and 5
    * - ramp
      - 35.5
      - 8
@@ -282,3 +282,106 @@ run. The faults check gives each of the three faults a third of the six
 jobs, so the nine model runs of the array fault ran two at a time and set
 its length. The eight ramp runs took 1,058 to 1,120 s each. CI prints its time
 at its end.
+
+5. Cheaper decks
+----------------
+
+Five decks read their figures only where the output has settled: function,
+ramp, dsr and supply sample it once a period, and power averages the supply
+currents over whole periods. They run at reltol 8e-4 with time steps of up
+to 5 ns (``tran 1n T 0 5n``), where ngspice otherwise takes the 1 ns print
+step as its largest step and spends about one point a nanosecond between the
+clock edges. The ramp's data sources also put PWL corners only where a bit
+toggles: ngspice cuts its step after every corner, and the earlier sources
+had corners on all eight bits every period, because their levels were
+expressions of ramp_start. The two typed source files give the same levels
+at every 0.25 ns for all eight ramp_start values; that was compared outside
+CI by evaluating both files.
+
+The table gives each figure and the transient's Newton iterations before and
+after, from runs of ``signoff sim`` at tt and slow on the extracted tile with
+the circuit of commit 683e73c (before the strobe stage was resized), outside
+CI. Every figure in LSB moved by less than 0.005 LSB, against the 0.05 LSB
+allowed, the power by 0.07%, and the iterations fell by 30 to 37%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Figure
+     - reltol 4e-4, 1 ns
+     - reltol 8e-4, 5 ns
+     - Iterations before
+     - Iterations after
+   * - function
+     - tt
+     - error_lsb
+     - 0.05297
+     - 0.04905
+     - 14,890
+     - 9,434
+   * - function
+     - slow
+     - error_lsb
+     - 0.04236
+     - 0.04092
+     - 14,317
+     - 9,989
+   * - ramp (ramp_start 224, new sources)
+     - tt
+     - min_step_lsb
+     - 0.99913
+     - 0.99914
+     - 27,183
+     - 17,717
+   * - ramp (ramp_start 224, new sources)
+     - slow
+     - min_step_lsb
+     - 0.99923
+     - 0.99926
+     - 25,660
+     - 17,841
+   * - dsr
+     - tt
+     - ripple_lsb
+     - 0.04443
+     - 0.04446
+     - 16,409
+     - 10,394
+   * - dsr
+     - slow
+     - ripple_lsb
+     - 0.04701
+     - 0.04705
+     - 14,564
+     - 10,145
+   * - supply
+     - tt
+     - fullscale_shift_lsb
+     - 0.08506
+     - 0.08505
+     - 6,794
+     - 4,303
+   * - supply
+     - slow
+     - fullscale_shift_lsb
+     - 0.06844
+     - 0.06845
+     - 6,194
+     - 4,119
+   * - power
+     - tt
+     - total_mw
+     - 3.2158
+     - 3.2181
+     - 19,775
+     - 12,966
+
+The settle and glitch decks read a crossing or an excursion between time
+points and keep reltol 4e-4 and the 1 ns step. On the settle deck at tt a
+2 ns largest step moved ``down_ns`` by 0.40 ns, and at slow reltol 8e-4
+moved ``up_ns`` by 0.09 ns and ``delay_up_ns`` by 0.10 ns, at the 0.1 ns
+allowed. Gear integration took 34% more iterations than the trapezoidal rule
+there, and a larger Newton limit per time point (itl4) changed nothing, since
+every rejected point was rejected for its truncation error.

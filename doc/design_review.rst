@@ -12,7 +12,9 @@ MYSCAD design review
 The plan was reviewed before any circuit was drawn, by reviewers who worked
 concrete failing cases through it. R8 comes from the start-up run of the
 landed bias, and R9 to R13 from reading the drawn tile's floorplan and from
-the extracted runs that each row names. Each finding below names the case that
+the extracted runs that each row names. Q3, Q4, Q5 and Q9 come from the
+review of the plan after the specification was signed off, which read the
+landed design and ran whole-DAC cases on it. Each finding below names the case that
 fails, its severity, the fix built into the blocks and the run that covers it.
 Bench names are those of ``signoff/myscad.toml``; a run named "own" has no
 locked row and prints its figures beside the sign-off rows.
@@ -143,12 +145,45 @@ locked row and prints its figures beside the sign-off rows.
      - The array's edge strap ties the columns; the array is not drawn yet.
      - None yet; the array layout is not built.
    * - R13
-     - The shielded tile carries 127 and 111 fF of STB and STBB wiring per
-       tile, about 2 pF a line with the array's estimated runs, where the
-       frontend's strobe output stage was sized for 0.72 pF; the VBN dip from
-       the keeper swing grew with M_CS's width. The rising step settles in
-       34.5 ns at slow against 13.9 ns on the first schematic.
+     - The rising full-scale step settles in 34.5 to 36.3 ns on the extracted
+       tile against 13.9 ns on the first schematic. The keepers swing every
+       switching source's drain by about 1.4 V (1.76 to 0.40 V at tt); the
+       gate-drain overlap of the switching sources pulls VBN from 0.819 V
+       down to 0.808 V, 11.4 mV, 8 ns after the edge, and VBN recovers with
+       its decoupling over the diode's conductance, 7.0 ns to 1/e of the dip
+       at tt. At 1.6 to 2 LSB a mV of VBN the output reaches the 0.5 LSB band
+       only when the dip is down to about 0.25 mV, near 35 ns. The strings
+       and the strobe are not the cause: the half step is 9.3 ns after the
+       edge at tt.
      - Leaves 5 ns of the 40 ns settling limit; misses the 20 ns stretch.
-     - None yet: a stronger strobe stage or a stiffer VBN are the known
-       remedies.
-     - Bench ``settle`` with ``vbn_least_v`` beside ``up_ns``.
+     - None in this design: the steering cell of the plan, which holds the
+       source drains still, is the remedy.
+     - Bench ``settle`` (``vbn_least_v``, ``delay_up_ns`` beside ``up_ns``);
+       the dip, its time and its recovery were read from the VBN waveform of
+       one settle run at tt on the extracted tile, outside CI.
+   * - Q3
+     - The glitch band opened 0.5 ns before the loading edge, so the interval
+       with CLK low, in which the skewed bits move the predecoders and the
+       strings, was never judged, and both skews gave the same figure.
+     - Glitch rows judged on the wrong window.
+     - Each carry's band runs from the falling edge that opens the latch to
+       the sample point of the loading period, in both directions; the
+       locked figure is the worst of the two and each direction is printed on
+       its own. The late bits change exactly at the 22 ns setup, the others
+       5 ns earlier.
+     - Bench ``glitch`` (rows glitch_127_128 and glitch_63_64 at skew_ns -5
+       and 5); own runs with D7 alone and D0 alone 5 ns late at slow in
+       ``tests/blocks.tcl``; ``tests/measure.test``.
+   * - Q9
+     - CI took 118 of its 120 minutes on 8 cores, about 700 core-minutes, so
+       no further block could land, and a machine of 2 cores would not
+       finish.
+     - Stops every later landing.
+     - The ramp's sources put PWL corners only where a bit toggles; the five
+       decks read once a period run at reltol 8e-4 with 5 ns steps; the model
+       bench's operating points start from a known state; each planted fault
+       runs the shortest bench that shows it; the job count follows the
+       machine's cores and memory; ``.ci/run`` prints its wall minutes and
+       core-minutes.
+     - ``.ci/run`` (``ci minutes``, ``ci core-minutes``); MYSCAD simulation
+       accuracy and cost, sections 5 and 6.

@@ -204,3 +204,33 @@ control section, and the pattern uses ``\y``. The same runs read the strobe
 delay as 103 ns, two clock periods late, since reset holds the strobe on and
 the measure counted edges from the start; the strobe and release measures
 now start after reset.
+
+15. Frontend logic on the design's line loads
+---------------------------------------------
+
+With each line of the flow's constraint loaded as the design loads it (COL
+0.15 pF, COLB 0.06 pF, ROW 0.04 pF, ROWB 0.025 pF, in place of 0.05 pF on
+every line), the slow setup slack fell from 0.143 to -0.066 ns. The worst
+path ran from an input latch through the hold buffers and a four-input OR
+to ROWB[0]. The RTL latch now opens on STBB, the same signal that drives the
+strobe pin, as the transistor latch follows the strobe's turn-off; the lines
+then move only after the strobe is off, and the flow needs fewer hold buffers
+ahead of the decode. The slacks are 0.165 and 0.327 ns at slow and 2.800 and
+0.137 ns at fast, with no violation.
+
+16. Strobe stage on its real line
+---------------------------------
+
+The frontend bench loaded each strobe line with four 180 fF sections, while
+the array gives it 16 tiles of 127 fF (STB) or 111 fF (STBB) of extracted
+wiring and cell gates with the runs between them, about 2.4 pF. Driving that
+line, the stage sized for 0.72 pF met the strobe ordering but its
+non-overlap at fast fell to 0.091 ns against 0.3 ns, because the busy delay
+that keeps the latch shut was sized for 0.2 ns of line delay and STBB now
+reaches the far cell about 0.6 ns after its pin. The output inverters went
+from 10/5 to 30/15 um, their pre-driver and NOR gate grew by fanouts of four
+and two, the busy delay went from three to five long-channel inverters, each
+half now senses the other's pin through two inverters, and the latch phase
+delay has 0.3 um channels. The bench now judges the ordering at the near and
+the far cell, since the least lead is at the near cell and the least lag at
+the far one.

@@ -83,12 +83,16 @@ extracted rows without samples are in `doc/corners.rst`.
 
 The real-number model (`model/dac_model.sv`) takes its parameters from the
 model bench (`tools/model.tcl`), which runs once for each corner and fixed
-seed. In one ngspice run on one draw it reads the 255 unit currents by their
-cascodes in the extracted tile at code 255, with IOUT held at mid-scale, and
-the loaded output at the function bench's 16 codes. A second run gives the
-strobe, string and cell timing of a 0 to 255 step. The model then runs in
-Icarus for the transfer over all 256 codes and a 4,096-sample record of a
-1.001 MHz full-scale sine.
+seed. Its first ngspice run steps the whole converter from 0 to 255 and back
+and gives the strobe, string and switching delays, the kick of VBN and its
+recovery. A second run on the same draw starts from the bias's operating
+point of the first, reads the 255 unit currents by their cascodes in the
+extracted tile at code 255, with IOUT held at mid-scale, and the loaded
+output at the function bench's 16 codes. The model then runs in Icarus for
+the transfer over all 256 codes, a 4,096-sample record of a 1.001 MHz
+full-scale sine, and the same two steps, whose delay to half step and
+settling to 0.5 LSB must lie within 2 ns of the transistors' (the goals
+`model.step_delay_error_ns` and `model.step_settle_error_ns`).
 
 The frontend logic is also written as synthesizable SystemVerilog
 (`rtl/frontend.sv`), the view for the SoC team's flow, while the whole-DAC
