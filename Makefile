@@ -5,10 +5,14 @@
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
 # One ngspice run takes a core and a whole-DAC run holds about 3.2 GB, so the
-# job count follows the machine's cores and available memory.
+# job count follows the machine's cores and available memory, and stops at
+# four. Whole-DAC runs are bound by memory bandwidth: a ramp run took 21 ms of
+# CPU an iteration with four runs side by side and 37 ms with six, so six
+# jobs finished less work an hour than four.
 MACHINE_JOBS := $(shell cores=$$(nproc); \
                   memory=$$(awk '/^MemAvailable:/ {print int($$2 / 3300000)}' /proc/meminfo); \
                   jobs=$$(( cores < memory ? cores : memory )); \
+                  jobs=$$(( jobs < 4 ? jobs : 4 )); \
                   echo $$(( jobs > 1 ? jobs : 1 )))
 SIGNOFF_JOBS ?= $(MACHINE_JOBS)
 JOBS         ?= $(MACHINE_JOBS)

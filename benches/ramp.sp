@@ -25,10 +25,10 @@ VDVDD  dvdd   0  {dvdd}
 .save v(clk) v(rst_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vsense)
 
 * The ramp is read once a period, where the output has settled, so it runs
-* at reltol 8e-4 with time steps of up to 5 ns. Against 4e-4 and 1 ns its
-* figures moved by less than 0.05 LSB at tt and slow (MYSCAD simulation
-* accuracy and cost, section 5).
-.option reltol=8e-4
+* at reltol 1.6e-3 with time steps of up to 5 ns. Against 8e-4 its smallest
+* step moved by 0.001 LSB, and against 4e-4 and 1 ns by less than 0.002 LSB,
+* at tt and slow (MYSCAD simulation accuracy and cost, section 5).
+.option reltol=1.6e-3
 
 .control
 set wr_singlescale

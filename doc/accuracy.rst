@@ -288,8 +288,8 @@ at its end.
 
 Five decks read their figures only where the output has settled: function,
 ramp, dsr and supply sample it once a period, and power averages the supply
-currents over whole periods. They run at reltol 8e-4 with time steps of up
-to 5 ns (``tran 1n T 0 5n``), where ngspice otherwise takes the 1 ns print
+currents over whole periods. They run at reltol 8e-4 (the ramp at 1.6e-3)
+with time steps of up to 5 ns (``tran 1n T 0 5n``), where ngspice otherwise takes the 1 ns print
 step as its largest step and spends about one point a nanosecond between the
 clock edges. The ramp's data sources also put PWL corners only where a bit
 toggles: ngspice cuts its step after every corner, and the earlier sources
@@ -302,7 +302,11 @@ The table gives each figure and the transient's Newton iterations before and
 after, from runs of ``signoff sim`` at tt and slow on the extracted tile with
 the circuit of commit 683e73c (before the strobe stage was resized), outside
 CI. Every figure in LSB moved by less than 0.005 LSB, against the 0.05 LSB
-allowed, the power by 0.07%, and the iterations fell by 30 to 37%.
+allowed, the power by 0.07%, and the iterations fell by 30 to 37%. The ramp
+then went one doubling further, to reltol 1.6e-3: its smallest step moved by
+0.001 LSB against 8e-4, so 1.6e-3 meets the rule of section 2 (a halving
+moves the figure by less than 0.05 LSB), and its iterations fell by another
+25%. The ramp runs at 1.6e-3; the other four decks stay at 8e-4.
 
 .. list-table::
    :header-rows: 1
@@ -342,6 +346,20 @@ allowed, the power by 0.07%, and the iterations fell by 30 to 37%.
      - 0.99926
      - 25,660
      - 17,841
+   * - ramp (ramp_start 224, new sources), reltol 1.6e-3
+     - tt
+     - min_step_lsb
+     - 0.99913
+     - 0.99819
+     - 27,183
+     - 13,310
+   * - ramp (ramp_start 224, new sources), reltol 1.6e-3
+     - slow
+     - min_step_lsb
+     - 0.99923
+     - 0.99900
+     - 25,660
+     - 13,433
    * - dsr
      - tt
      - ripple_lsb
