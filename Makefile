@@ -6,9 +6,10 @@ TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
 # One ngspice run takes a core and a whole-DAC run holds about 3.2 GB, so the
 # job count follows the machine's cores and available memory, and stops at
-# four. Whole-DAC runs are bound by memory bandwidth: a ramp run took 21 ms of
-# CPU an iteration with four runs side by side and 37 ms with six, so six
-# jobs finished less work an hour than four.
+# four. Whole-DAC runs are bound by memory bandwidth: in the CI runs a ramp
+# run took 28 ms of CPU an iteration with four runs side by side and 37 ms
+# with six, so two more jobs bought an eighth more throughput for a third more
+# CPU, and the sign-off would no longer fit its 200 core-minutes.
 MACHINE_JOBS := $(shell cores=$$(nproc); \
                   memory=$$(awk '/^MemAvailable:/ {print int($$2 / 3300000)}' /proc/meminfo); \
                   jobs=$$(( cores < memory ? cores : memory )); \

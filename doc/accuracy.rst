@@ -215,6 +215,10 @@ makes.
      - 10.5
      - 6
      - 127 twice, 128, 127, 63 twice, 64, 63, at skew_ns -5 and 5
+   * - glitch, own
+     - 10.5
+     - 2
+     - D7 alone and D0 alone 5 ns late, slow, in ``tests/blocks.tcl``
    * - ramp
      - 35.5
      - 8
@@ -252,9 +256,11 @@ makes.
      - 3
      - the extracted tile alone, each cell on through its own string
    * - model
-     - 17 operating points and 6.5
-     - 9, and 9 again for its fault
-     - whole DAC, then the model in Icarus, three seeds at each corner
+     - 3.5, then 17 operating points
+     - 9, and 4 for its fault
+     - the step first, then the operating points from its bias, then the
+       model in Icarus, three seeds at each corner; the fault runs two seeds
+       at tt on a clean and a faulted copy
 
 The CI run of 2026-12-24 on the commit that brought the extracted tile into
 every whole-DAC bench (``.ci/run`` on a clean clone with an empty HOME, six
@@ -280,8 +286,23 @@ sign-off about a minute. The model bench's ngspice runs took 92 to 348 s for
 the 17 operating points and 194 to 241 s for the transient, about 8 minutes a
 run. The faults check gives each of the three faults a third of the six
 jobs, so the nine model runs of the array fault ran two at a time and set
-its length. The eight ramp runs took 1,058 to 1,120 s each. CI prints its time
-at its end.
+its length. The eight ramp runs took 1,058 to 1,120 s each.
+
+The CI run of commit 88fb9bb on 2026-12-25, with the cheaper decks of
+section 5, the model bench started from a known state and each planted fault
+on its shortest run, took 49 minutes and 178.3 core-minutes on the 8-core
+machine with four jobs, as ``.ci/run`` printed them at its end (the CPU time
+of all its children). Drawing the tile, the netlists and the project's own
+tests took about 13 minutes, the converter's rows 2,070 s, its faults check
+258 s, and the tile's sign-off under a minute. An earlier run of the same
+benches with six jobs, but with the ramp at reltol 8e-4, took 47 minutes;
+its ramp runs cost 606 to 740 s of CPU each against 360 to 385 s at four
+jobs and 1.6e-3, and its rows 202 CPU minutes by ngspice's timers against
+131. Whole-DAC runs are bound by memory bandwidth: a ramp run took 37 ms of
+CPU an iteration with six runs side by side and 28 ms with four, so six jobs
+bought about an eighth more throughput for a third more CPU, and the job
+count stops at four.
+
 
 5. Cheaper decks
 ----------------
@@ -403,3 +424,82 @@ moved ``up_ns`` by 0.09 ns and ``delay_up_ns`` by 0.10 ns, at the 0.1 ns
 allowed. Gear integration took 34% more iterations than the trapezoidal rule
 there, and a larger Newton limit per time point (itl4) changed nothing, since
 every rejected point was rejected for its truncation error.
+
+6. Cost of each run
+-------------------
+
+The table gives the wall and CPU time of each bench's runs in the CI run of
+commit 88fb9bb named in section 4, from ngspice's own timers in each run's
+log: its elapsed time as wall time, and its netlist loading, expansion,
+parsing and analysis times as CPU time. ``make cost-table``
+(``tools/cost.tcl``) makes it from the sign-off's run folders. The model
+bench's two ngspice runs are added up; its Icarus runs, the logic bench and
+the flow run no ngspice, and the startup deck prints no statistics, so those
+have no time here. The block benches of the project's own tests and the runs
+of the faults check are not in these folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall a run (s)
+     - CPU a run (s)
+     - CPU in all (min)
+   * - function
+     - 3
+     - 230 to 236
+     - 232 to 239
+     - 11.8
+   * - settle
+     - 3
+     - 135 to 141
+     - 137 to 143
+     - 7.0
+   * - glitch
+     - 6
+     - 179 to 218
+     - 182 to 221
+     - 19.9
+   * - ramp
+     - 8
+     - 358 to 382
+     - 360 to 385
+     - 50.1
+   * - dsr
+     - 3
+     - 264 to 291
+     - 266 to 294
+     - 13.8
+   * - supply
+     - 3
+     - 121 to 127
+     - 124 to 130
+     - 6.4
+   * - power
+     - 1
+     - 338
+     - 341
+     - 5.7
+   * - model
+     - 9
+     - 109 to 124
+     - 105 to 114
+     - 16.5
+   * - startup, logic, flow
+     - 6, 1, 1
+     - not timed
+     - not timed
+     - not timed
+   * - All timed runs
+     - 
+     - 
+     - 
+     - 131.1
+
+The rest of the 178.3 core-minutes went to the block benches and the dsr deck
+with a 0 V sine in the project's tests (about 13 minutes of wall time at
+four jobs), the faults check (two start-up runs of the bias alone and four
+model runs), the start-up rows, the logic bench and flow, the tile's drawing
+and sign-off, and the project's Tcl tests.
+

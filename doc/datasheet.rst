@@ -129,7 +129,9 @@ while the latch is transparent is the most that the setup time allows.
 ~~~~~~~~~~~~~~~~~~~
 
 The runs of ``make timing`` were made on 2026-12-24 as its three ``signoff
-sim`` commands, typed by hand, on the extracted tile. They ran the settle
+sim`` commands, typed by hand, on the extracted tile, with the strobe stage
+of that day, before it was sized for its real line; they were not run again
+on the present frontend. They ran the settle
 bench at slow and fast with every bit 22, 18, 14 and 10 ns ahead of the
 rising edge.
 The settling times stay within 40 ns down to 10 ns of setup, the shortest
@@ -168,7 +170,8 @@ inside the stated 1 ns.
 The clock-to-output delay runs from the rising edge at the CLK pin to the
 output's crossing of half the full-scale step, with the data at the stated
 setup time. The settle bench prints it at every corner of the CI run named
-in section 4; the table gives it in ns.
+in section 4, and the 10 to 90% times were read from the same runs' output
+waveforms (extracted tile). The table gives them in ns.
 
 .. list-table::
    :header-rows: 1
@@ -177,62 +180,137 @@ in section 4; the table gives it in ns.
      - tt
      - slow
      - fast
-   * - 0 to 255
-     - 9.3
-     - 11.3
-     - 8.6
-   * - 255 to 0
-     - 3.5
-     - 5.1
+   * - 0 to 255, edge to half step
+     - 7.9
+     - 8.9
+     - 7.5
+   * - 0 to 255, 10 to 90%
+     - 4.3
+     - 4.2
+     - 4.4
+   * - 255 to 0, edge to half step
+     - 2.8
+     - 3.9
+     - 2.3
+   * - 255 to 0, 10 to 90%
+     - 3.0
+     - 3.0
      - 2.9
 
-The rising step is the slower of the two. Its delay was not traced apart
-from the rising settling of section 4.
+The rising step is the slower of the two: the cells that turn on wait for
+their string level and their store, and the dip of VBN that follows sets
+its tail (section 4).
 
-The model bench reads the delays that the real-number model uses from one
-0 to 255 step at each corner and seed of that CI run. The strobe delay runs
-from the rising edge at the CLK pin to the strobe line at the cells, the
-string delay from D[7] at the pin to the last cell's string node at 90% of
-its swing with the latch open, and the cell times are the output's 10 to 90%
-rise and fall.
+The model bench steps the whole converter from 0 to 255 and back in its own
+run at each corner and seed of that CI run, and reads the delays that the
+real-number model uses from it. The strobe delay runs from the rising edge at
+the CLK pin to the strobe line at the cells, the string delay from D[7] at
+the pin to the last cell's string node at 90% of its swing with the latch
+open, and the switching delays from the strobe to the first 10% of the
+output's rise and fall. The kick of VBN and its time constant are read from
+the same step. The table gives the range over the three seeds.
 
 .. list-table::
    :header-rows: 1
 
-   * - Delay (ns)
+   * - Transistor figure
      - tt
      - slow
      - fast
-   * - Strobe, CLK to STB
-     - 3.37
-     - 4.83 to 4.89
-     - 2.79 to 2.81
-   * - String, D[7] to the last node at 90%
-     - 12.9 to 13.1
-     - 17.7 to 18.1
-     - 10.9
-   * - Output rise, 10 to 90%
-     - 1.67 to 1.87
-     - 1.74 to 1.83
-     - 1.76 to 1.88
-   * - Output fall, 10 to 90%
-     - 1.12 to 1.14
-     - 1.23 to 1.25
-     - 1.10 to 1.13
+   * - Strobe, CLK to STB (ns)
+     - 2.00 to 2.03
+     - 2.83 to 2.97
+     - 1.60 to 1.63
+   * - String, D[7] to the last node at 90% (ns)
+     - 11.1 to 11.4
+     - 15.5 to 15.9
+     - 9.0 to 9.3
+   * - Switching on, strobe to 10% of the rise (ns)
+     - 5.92 to 5.98
+     - 6.90 to 7.00
+     - 5.43 to 5.48
+   * - Switching off, strobe to 10% of the fall (ns)
+     - 1.49 to 1.52
+     - 2.52 to 2.57
+     - 1.03 to 1.05
+   * - Least VBN on 0 to 255, from its settled value (mV)
+     - -11.2 to -11.6
+     - -9.6 to -9.8
+     - -13.4 to -13.5
+   * - VBN recovery time constant (ns)
+     - 6.33 to 6.37
+     - 6.06 to 6.10
+     - 6.66 to 6.69
 
-The string delay at slow, 18.1 ns from the pin, leaves about 4 ns to the
-stated 22 ns setup.
+The model's own step is held to the transistors' of the same run by two
+project rows (section 4). The table gives the model's and the transistors'
+delay to half step and settling to 0.5 LSB, in ns, as the range over the
+three seeds at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, transistors
+     - tt, model
+     - slow, transistors
+     - slow, model
+     - fast, transistors
+     - fast, model
+   * - 0 to 255, half step
+     - 7.85 to 7.92
+     - 8.09 to 8.28
+     - 8.85 to 8.90
+     - 9.10 to 9.16
+     - 7.37 to 7.43
+     - 7.65 to 7.84
+   * - 0 to 255, settling
+     - 32.2 to 32.5
+     - 31.2 to 31.4
+     - 31.6 to 31.9
+     - 30.4 to 30.6
+     - 33.4 to 33.7
+     - 32.4 to 32.7
+   * - 255 to 0, half step
+     - 2.78 to 2.80
+     - 3.19 to 3.22
+     - 3.86 to 3.94
+     - 4.22 to 4.28
+     - 2.31 to 2.33
+     - 2.72 to 2.73
+   * - 255 to 0, settling
+     - 10.05 to 10.08
+     - 9.87 to 9.95
+     - 11.12 to 11.24
+     - 11.03 to 11.18
+     - 9.54 to 9.56
+     - 9.30 to 9.36
+
+The model bench holds each code of its step for one period, where the settle
+bench holds it for three, so its transistor settling times, judged against
+the end of that one period, are up to 1.9 ns shorter than the settle rows'.
+The model settles about 1 ns early on the rising step at every corner, the
+largest of its errors.
+
+The latch opens only after both strobe halves have turned off on their
+lines. Runs of the frontend bench through ``signoff sim`` outside CI, on the
+present frontend, read 2.62 ns at tt, 4.06 ns at slow and 1.99 ns at fast
+from the falling clock edge to the latch's opening, against the 2 ns that
+the architecture budgets at slow, so at slow the strings get about 2 ns less
+of the low phase. The settling and function rows still pass at slow.
 
 4. Performance
 --------------
 
-The table gives every row of the specification with its limit and its
-figure at each corner that the row names, as the worst of the three fixed
-seeds where the row has samples. Every figure comes from the CI run of commit 24bce69 on 2026-12-24 (``.ci/run`` on a clean clone with an empty HOME). In the
-source column, "extracted tile" means the whole converter with the drawn tile
-extracted in all 16 positions and the frontend, the side strings and the bias
-as schematic transistors with estimated wire loads; "model" means the
-real-number model fed by that corner's own simulation of the same converter.
+The table gives every row of the specification and the project's two model
+rows with its limit and its figure at each corner that the row names, as the
+worst of the three fixed seeds where the row has samples. Every figure comes
+from the CI run of commit 88fb9bb on 2026-12-25 (``.ci/run`` on a clean
+clone with an empty HOME). In the source column, "extracted tile" means
+the whole converter with the drawn tile extracted in all 16 positions and the
+frontend, the side strings and the bias as schematic transistors with
+estimated wire loads; "model" means the real-number model fed by that
+corner's own simulation of the same converter.
 
 .. list-table::
    :header-rows: 1
@@ -247,42 +325,42 @@ real-number model fed by that corner's own simulation of the same converter.
    * - function_tt, function
      - function.error_lsb
      - 1 LSB
-     - 0.053
      - 0.042
-     - 0.066
+     - 0.031
+     - 0.053
      - extracted tile
    * - settling_rise
      - settle.up_ns
      - 40 ns
-     - 34.9
-     - 34.5
-     - 36.3
+     - 33.5
+     - 32.2
+     - 35.2
      - extracted tile
    * - settling_fall
      - settle.down_ns
      - 40 ns
-     - 10.8
-     - 12.4
-     - 10.1
+     - 10.0
+     - 11.1
+     - 9.5
      - extracted tile
    * - glitch_127_128, skew_ns -5 and 5
      - glitch.band_127_128_lsb
      - 0.5 LSB
-     - 0.036, 0.036
-     - 0.027, 0.027
-     - 0.034, 0.034
+     - 0.105, 0.105
+     - 0.097, 0.098
+     - 0.091, 0.096
      - extracted tile
    * - glitch_63_64, skew_ns -5 and 5
      - glitch.band_63_64_lsb
      - 0.5 LSB
-     - 0.021, 0.021
-     - 0.015, 0.015
-     - 0.021, 0.021
+     - 0.104, 0.104
+     - 0.092, 0.092
+     - 0.086, 0.085
      - extracted tile
    * - transfer, eight eighths
      - ramp.min_step_lsb
      - 0 LSB or more
-     - 0.9991
+     - 0.9992
      -
      -
      - extracted tile
@@ -310,7 +388,7 @@ real-number model fed by that corner's own simulation of the same converter.
    * - power
      - power.total_mw
      - 5 mW
-     - 3.22
+     - 3.20
      -
      -
      - extracted tile
@@ -331,10 +409,24 @@ real-number model fed by that corner's own simulation of the same converter.
    * - model_agreement, 3 seeds
      - model.agreement_lsb
      - 0.25 LSB
-     - 0.027
+     - 0.026
      - 0.025
      - 0.025
-     - model against extracted tile
+     - model against extracted tile, static output at the function bench's 16 codes
+   * - model_step_delay, 3 seeds, project row
+     - model.step_delay_error_ns
+     - 2 ns
+     - 0.42
+     - 0.36
+     - 0.41
+     - model against the same run's transistors, 0 to 255 and back
+   * - model_step_settle, 3 seeds, project row
+     - model.step_settle_error_ns
+     - 2 ns
+     - 1.05
+     - 1.30
+     - 0.99
+     - model against the same run's transistors, 0 to 255 and back
    * - logic_bench
      - logic.failures
      - 0
@@ -360,29 +452,29 @@ real-number model fed by that corner's own simulation of the same converter.
      - flow.setup_slack_slow_ns, flow.hold_slack_slow_ns
      - 0 ns or more
      -
-     - 0.143, 0.396
+     - 0.165, 0.327
      -
-     - ss_n40C_1v60, 5% derate
+     - ss_n40C_1v60, 5% derate, design loads
    * - flow_setup_fast, flow_hold_fast
      - flow.setup_slack_fast_ns, flow.hold_slack_fast_ns
      - 0 ns or more
      -
      -
-     - 2.808, 0.011
-     - ff_n40C_1v95, 5% derate
+     - 2.800, 0.137
+     - ff_n40C_1v95, 5% derate, design loads
    * - settling_rise_stretch
      - settle.up_ns
      - 20 ns, stretch
-     - 34.9
-     - 34.5
-     - 36.3
+     - 33.5
+     - 32.2
+     - 35.2
      - extracted tile, missed
    * - settling_fall_stretch
      - settle.down_ns
      - 20 ns, stretch
-     - 10.8
-     - 12.4
-     - 10.1
+     - 10.0
+     - 11.1
+     - 9.5
      - extracted tile
    * - sfdr_stretch, 3 seeds
      - model.sfdr_dbc
@@ -392,11 +484,21 @@ real-number model fed by that corner's own simulation of the same converter.
      - 65.1
      - model
 
+Each glitch figure is the worst of the carry's two directions, judged from
+the falling edge that opens the latch to the sample point of the loading
+period. The run prints each direction on its own; in every run of the table
+the falling direction (128 to 127, 64 to 63) is the worse, 0.085 to
+0.105 LSB against 0.031 to 0.065 LSB rising, and its largest excursion comes
+1.5 to 3 ns after the loading edge.
+
 The rising step misses the 20 ns stretch row. The design review keeps the
-cause as finding R13: the dip of VBN when the 255 keepers release at the edge
-sets the rising step, not the strings. The seeded runs of the settle, glitch,
-dsr and supply benches, whose rows carry no samples, are recorded in the
-corners and mismatch report, section 4.
+cause as finding R13: the keepers swing the switching sources' drains by
+about 1.4 V, their overlap pulls VBN down by 10 to 14 mV, and VBN recovers
+with a time constant near 6.3 ns, so the output reaches the 0.5 LSB band only
+about 33 ns after the edge. The seeded runs of the settle, glitch, dsr and
+supply benches, whose rows carry no samples, are recorded in the corners and
+mismatch report, section 4, from the design before the strobe stage was
+resized; they were not run again.
 
 5. Power and area
 -----------------
@@ -414,9 +516,9 @@ section 4.
    * - AVDD, with the load
      - 1.63
    * - DVDD
-     - 1.59
+     - 1.56
    * - Total
-     - 3.22
+     - 3.20
 
 The limit is 5 mW in total.
 
@@ -432,7 +534,8 @@ reported and not bound.
 
 The digital supply rejection row holds 50 mV of 1 MHz ripple on DVDD. The
 run of ``make dsr-sweep`` (its ``signoff sim`` command typed by hand on
-2026-12-24, extracted tile, tt) repeated it at code 128
+2026-12-24, extracted tile, tt, with the strobe stage of that day) repeated
+it at code 128
 with the ripple at 2, 4, 7, 10, 14 and 19 whole periods in the last 39 clock
 periods. None of these counts shares a factor with 39, so the 39 samples, one
 a period, fall on 39 distinct phases of the ripple. The table gives the
@@ -477,8 +580,9 @@ crossing. The corners and mismatch report keeps the table, section 3.
 
 ``make plots`` (``tools/plots.py``) draws the plots below from a sign-off run
 and from the supply sweep of section 6, and each title names its run and
-source. The plots here were drawn from the CI run named in section 4 and
-from the sweep of section 6.
+source. The model, settle and glitch plots here were drawn from the CI run
+named in section 4, and the supply sweep's from the sweep of section 6 on the
+design of 2026-12-24.
 The tile's layout above is drawn by ``make tile-plot`` (``layout/plot.py``)
 from the tile's GDS.
 
@@ -494,5 +598,7 @@ from the tile's GDS.
 The following were not run: an extraction of the array, the frontend, the
 side strings or the bias, none of which is drawn; wire resistance in the
 tile's extraction, which is capacitance only; the supply sweep of section 6
-at slow and fast; the timing sweeps of section 3.2 at tt; noise, for which
-ngspice gives no figure in transient.
+at slow and fast, and on the present frontend at any corner; the timing
+sweeps of section 3.2 at tt, and on the present frontend at any corner; the
+seeded runs of the corners and mismatch report on the present frontend;
+noise, for which ngspice gives no figure in transient.

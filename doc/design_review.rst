@@ -172,8 +172,37 @@ locked row and prints its figures beside the sign-off rows.
        its own. The late bits change exactly at the 22 ns setup, the others
        5 ns earlier.
      - Bench ``glitch`` (rows glitch_127_128 and glitch_63_64 at skew_ns -5
-       and 5); own runs with D7 alone and D0 alone 5 ns late at slow in
-       ``tests/blocks.tcl``; ``tests/measure.test``.
+       and 5, 0.105 LSB at worst, the falling direction); own runs with D7
+       alone and D0 alone 5 ns late at slow in ``tests/blocks.tcl``;
+       ``tests/measure.test``.
+   * - Q4
+     - The model's 0 to 255 step settled in about 15 ns against 34.5 to
+       36.3 ns on transistors, and the datasheet gave the model's fitted cell
+       constants as the output's 10 to 90% times.
+     - The model misleads as a system view.
+     - The model bench steps the converter from 0 to 255 and back in its own
+       run. The model's cells switch after the delays measured there, VBN is
+       kicked by the switching cells and recovers with the time constant of
+       the same run, and every unit follows VBN by the sources' gm over I.
+       The datasheet's step times come from the settle bench's transistor
+       waveforms.
+     - Bench ``model`` (project rows model_step_delay and
+       model_step_settle, 2 ns at every corner and seed, 0.42 and 1.30 ns at
+       worst); ``tests/model.test`` and ``tests/model_bench.test``.
+   * - Q5
+     - The flow loaded every row and column line with 0.05 pF against about
+       0.15 pF on COL, 0.06 pF on COLB and 0.04 pF on ROW, and the strobe
+       stage was sized for a 0.72 pF line against about 2.4 pF.
+     - Slack and strobe timing read on light loads.
+     - Each line is loaded as the design loads it (ROWB 0.025 pF,
+       estimated). The slow setup slack went to -0.066 ns, so the RTL latch
+       now opens on STBB. The frontend bench drives the real line of 16 tile
+       sections and judges the near and the far cell; the stage failed
+       non-overlap at fast there and was resized (failure notes 15 and 16).
+     - Bench ``flow`` (rows flow_setup_slow to flow_hold_fast); bench
+       ``frontend`` (own, ``stb_lead_on_ns``, ``stb_lag_off_ns``,
+       ``nonoverlap_ns`` at tt, slow and fast, ``clk_to_latch_open_ns``
+       printed).
    * - Q9
      - CI took 118 of its 120 minutes on 8 cores, about 700 core-minutes, so
        no further block could land, and a machine of 2 cores would not
@@ -185,5 +214,6 @@ locked row and prints its figures beside the sign-off rows.
        runs the shortest bench that shows it; the job count follows the
        machine's cores and memory; ``.ci/run`` prints its wall minutes and
        core-minutes.
-     - ``.ci/run`` (``ci minutes``, ``ci core-minutes``); MYSCAD simulation
-       accuracy and cost, sections 5 and 6.
+     - ``.ci/run`` (``ci minutes``, ``ci core-minutes``: 49 and 178.3 in the
+       CI run of commit 88fb9bb); MYSCAD simulation accuracy and cost,
+       sections 4 to 6.

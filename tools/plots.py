@@ -4,7 +4,8 @@
 # Run by make plots as: python plots.py RUN_FOLDER LABEL SWEEP_FOLDER
 # SWEEP_LABEL. RUN_FOLDER is the spec folder of a sign-off run of
 # signoff/myscad.toml, SWEEP_FOLDER that of make dsr-sweep, and each label
-# names its run in the titles.
+# names its run in the titles; without the sweep's pair its plot is left as
+# it is.
 
 import math
 import os
@@ -176,9 +177,9 @@ def supply_sweep(sweep, label, out):
 
 
 def main():
-    if len(sys.argv) != 5:
-        fail("usage: python plots.py RUN_FOLDER LABEL SWEEP_FOLDER SWEEP_LABEL")
-    run, label, sweep, sweep_label = sys.argv[1:]
+    if len(sys.argv) not in (3, 5):
+        fail("usage: python plots.py RUN_FOLDER LABEL [SWEEP_FOLDER SWEEP_LABEL]")
+    run, label = sys.argv[1:3]
     out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "doc")
     linearity(run, label, out)
     spectrum(run, label, out)
@@ -186,7 +187,10 @@ def main():
              "settle.png", label, out)
     waveform(run, "glitch", "slow_skew_ns_5", 200, 300, "Code 127 to 128 at 225 ns, D[7:4] 5 ns late",
              "glitch.png", label, out)
-    supply_sweep(sweep, sweep_label, out)
+
+    # the sweep's plot is redrawn only when its run is given
+    if len(sys.argv) == 5:
+        supply_sweep(sys.argv[3], sys.argv[4], out)
 
 
 if __name__ == "__main__":
