@@ -34,15 +34,18 @@ proc cost::last_value {text label path} {
     return [scan [lindex $found end] %g]
 }
 
-proc cost::log_times {path} {
-    variable wall_line
-    variable cpu_lines
-
+proc cost::read_log {path} {
     if {[catch {open $path r} channel]} {
         fail "cannot read $path"
     }
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc cost::log_times {text path} {
+    variable wall_line
+    variable cpu_lines
 
     set wall [last_value $text $wall_line $path]
     set cpu 0.0
@@ -72,11 +75,9 @@ proc cost::runs {folder} {
             set cpu  0.0
             set logs 0
             foreach log [lsort [glob -nocomplain -type f [file join $run_folder *.log]]] {
-                set channel [open $log r]
-                set text [read $channel]
-                close $channel
+                set text [read_log $log]
                 if {![regexp -line {^\s*Total elapsed time} $text]} continue
-                lassign [log_times $log] log_wall log_cpu
+                lassign [log_times $text $log] log_wall log_cpu
                 set wall [expr {$wall + $log_wall}]
                 set cpu  [expr {$cpu + $log_cpu}]
                 incr logs

@@ -287,7 +287,7 @@ proc measure::transition {runs old new} {
     fail "no run of code $new directly follows a run of code $old"
 }
 
-# Output, clock periods, code runs and the LSB from codes 0 and 255
+# Output, clock, clock periods, code runs and the LSB from codes 0 and 255
 proc measure::code_steps {path} {
     variable common_columns
 
@@ -296,6 +296,7 @@ proc measure::code_steps {path} {
     set runs    [runs $periods]
     return [dict create \
         times   [dict get $wave time] \
+        clk     [dict get $wave clk] \
         current [dict get $wave iout] \
         periods $periods \
         runs    $runs \
@@ -403,17 +404,11 @@ proc measure::carry_band {times current periods runs falls old new} {
 }
 
 proc measure::glitch {path} {
-    variable common_columns
+    set recorded [code_steps $path]
+    dict with recorded {}
 
-    set wave    [load $path $common_columns]
-    set times   [dict get $wave time]
-    set current [dict get $wave iout]
-    set periods [periods $wave]
-    set runs    [runs $periods]
-    set lsb     [extreme_lsb $periods $runs]
-
-    set inverted [lmap value [dict get $wave clk] {expr {-$value}}]
-    set falls    [rising $times $inverted [expr {-[threshold $wave]}]]
+    set inverted [lmap value $clk {expr {-$value}}]
+    set falls    [rising $times $inverted [expr {-[threshold $recorded]}]]
 
     # worst of both directions first, then each direction
     set worst {}
