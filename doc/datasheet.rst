@@ -45,8 +45,8 @@ The converter has the following pins.
    * - CLK
      - input
      - DVDD
-     - 20 MHz; the code passes the latch while CLK is low and reaches the
-       cells at the rising edge
+     - 20 MHz, continuous; the code passes the latch while CLK is low and
+       reaches the cells at the rising edge
    * - RST_N
      - input
      - DVDD
@@ -108,7 +108,7 @@ them.
      - Condition
    * - Clock frequency
      - 20 MHz
-     - 50% duty cycle, 0.5 ns edges
+     - continuous, 50% duty cycle, 0.5 ns edges
    * - Setup, D to rising CLK
      - 22 ns minimum
      - all bits, 50% points at the pins
@@ -118,6 +118,11 @@ them.
    * - Settling, rising CLK to 0.5 LSB
      - 40 ns maximum
      - 0 to 255 and 255 to 0, 250 ohm and 3 pF
+
+CLK must keep running. The cells hold their state dynamically, so with CLK
+parked low and a new code at the pins the output moves to that code within a
+few microseconds at the fast corner, with no clock edge, and the DVDD current
+rises by milliamperes.
 
 The settle bench changes every bit exactly 22 ns ahead of the rising edge, so
 its settling rows are judged at the stated setup time. The glitch bench

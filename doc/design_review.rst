@@ -11,8 +11,9 @@ MYSCAD design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who worked
 concrete failing cases through it. R8 comes from the start-up run of the
-landed bias, and R9 to R13 from reading the drawn tile's floorplan and from
-the extracted runs that each row names. Q3, Q4, Q5 and Q9 come from the
+landed bias, R9 to R13 from reading the drawn tile's floorplan and from the
+extracted runs that each row names, and R14 from a whole-converter run on the
+extracted tile with the clock parked. Q3, Q4, Q5 and Q9 come from the
 review of the plan after the specification was signed off, which read the
 landed design and ran whole-DAC cases on it. Each finding below names the case that
 fails, its severity, the fix built into the blocks and the run that covers it.
@@ -161,6 +162,12 @@ locked row and prints its figures beside the sign-off rows.
      - Bench ``settle`` (``vbn_least_v``, ``delay_up_ns`` beside ``up_ns``);
        the dip, its time and its recovery were read from the VBN waveform of
        one settle run at tt on the extracted tile, outside CI.
+   * - R14
+     - At fast, CLK parked low with a new code at the pins: the output
+       reaches that code within 3 us, with no edge.
+     - Code lost.
+     - None in the circuit; CLK must keep running (datasheet, section 3.1).
+     - No bench.
    * - Q3
      - The glitch band opened 0.5 ns before the loading edge, so the interval
        with CLK low, in which the skewed bits move the predecoders and the

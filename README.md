@@ -113,7 +113,9 @@ the strings 18 ns beyond the lines, as the MYSCAD architecture, section 4,
 budgets them (`flow/constraint.sdc`).
 
 The code must be at the pins 22 ns before the rising edge and may change
-1 ns after it. The runs of `make timing`, on the frontend of 2026-12-24
+1 ns after it. CLK must keep running, since the cells hold the code
+dynamically and lose it within microseconds with the clock parked. The runs
+of `make timing`, on the frontend of 2026-12-24
 before its strobe stage was resized, showed settling within 40 ns with only
 10 ns of setup, and a hold time between 0.05 and 0.25 ns, at slow and fast.
 In the CI run above, the delay from the rising edge to half of the
