@@ -167,7 +167,7 @@ locked row and prints its figures beside the sign-off rows.
        reaches that code within 3 us, with no edge.
      - Code lost.
      - None in the circuit; CLK must keep running (datasheet, section 3.1).
-     - No bench.
+     - No bench; one run outside CI.
    * - Q3
      - The glitch band opened 0.5 ns before the loading edge, so the interval
        with CLK low, in which the skewed bits move the predecoders and the
